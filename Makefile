@@ -1,0 +1,51 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CORNER ?= typical
+TEMP ?=
+VDD ?=
+PIN ?= -10
+FREQ ?= 77e9
+JOBS ?= 6
+
+corner_args = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
+
+.PHONY: all venv tables size law sim s11 budget test signoff clean
+
+all: size
+
+venv: $(VENV)/done
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
+	touch $@
+
+tables: venv
+	$(PY) tools/tables.py --out build/tables
+
+size: venv
+	@test -f build/tables/nmos.csv || $(MAKE) tables
+	$(PY) tools/size.py --targets design/targets --tables build/tables --out design/sizes.spice
+
+law: venv
+	$(PY) tools/sweep.py law --jobs $(JOBS)
+
+sim: venv
+	$(PY) tools/sim.py benches/level.sp $(corner_args) --param pin=$(PIN) --param freq=$(FREQ)
+
+s11: venv
+	$(PY) tools/sim.py benches/s11.sp $(corner_args)
+
+budget: venv
+	$(PY) tools/sweep.py budget --jobs $(JOBS)
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv size
+	signoff run signoff/sigil_watch.toml
+
+clean:
+	rm -rf build

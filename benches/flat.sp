@@ -1,0 +1,45 @@
+* sigil-watch flat: -10 dbm at 72, 77 and 82 ghz
+.include harness.sp
+.include ../design/sigil_watch.sp
+
+.param vdd=1.2
+.param dwell=400n
+.param edge=2n
+.param amplitude={sqrt(0.4*pwr(10, -10/10))}
+
+vdd vdd 0 {vdd}
+vref supply 0 {vdd}
+xref supply iref reference_source
+
+* one carrier at a time, handed over with real edges so the total envelope stays at -10 dbm
+venv72 env72 0 pwl(0 0 {edge} {amplitude} {2*dwell} {amplitude} {2*dwell+edge} 0)
+venv77 env77 0 pwl(0 0 {2*dwell} 0 {2*dwell+edge} {amplitude} {3*dwell} {amplitude} {3*dwell+edge} 0)
+venv82 env82 0 pwl(0 0 {3*dwell} 0 {3*dwell+edge} {amplitude})
+vcarrier72 carrier72 0 sin(0 1 72e9)
+vcarrier77 carrier77 0 sin(0 1 77e9)
+vcarrier82 carrier82 0 sin(0 1 82e9)
+brf source 0 v = v(env72)*v(carrier72) + v(env77)*v(carrier77) + v(env82)*v(carrier82)
+rsource source rfin 50
+
+xdut vdd 0 iref rfin outp outn sigil_watch
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* the first carrier settles from zero rf, so it dwells twice as long
+.meas tran out72 avg v(outp,outn) from={1.8*dwell} to={2*dwell}
+.meas tran out77 avg v(outp,outn) from={2.8*dwell} to={3*dwell}
+.meas tran out82 avg v(outp,outn) from={3.8*dwell} to={4*dwell}
+.meas tran drift72 avg v(outp,outn) from={1.9*dwell} to={2*dwell}
+.meas tran drift77 avg v(outp,outn) from={2.9*dwell} to={3*dwell}
+.meas tran drift82 avg v(outp,outn) from={3.9*dwell} to={4*dwell}
+
+.save v(outp) v(outn)
+.tran 1n {4*dwell} 0 {1/(16*82e9)}
+
+.control
+set num_threads=1
+run
+linearize v(outp) v(outn)
+write flat.raw
+.endc
+.end
