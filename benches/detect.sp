@@ -55,6 +55,7 @@ cloadn outn 0 1p
 .meas tran early6 avg v(outp,outn) from={7*dwell-0.2*dwell} to={7*dwell-0.1*dwell}
 .meas tran late6 avg v(outp,outn) from={7*dwell-0.1*dwell} to={7*dwell}
 
+.meas tran stop_s find time at={7*dwell}
 .save v(outp) v(outn) v(xdut.xcore.e1) v(xdut.xcore.e2)
 .tran 1n {7*dwell} 0 {1/(16*freq)}
 
@@ -63,5 +64,6 @@ set num_threads=1
 run
 linearize v(outp) v(outn) v(xdut.xcore.e1) v(xdut.xcore.e2)
 write detect.raw
+quit
 .endc
 .end

@@ -33,6 +33,7 @@ cloadn outn 0 1p
 .meas tran drift77 avg v(outp,outn) from={2.9*dwell} to={3*dwell}
 .meas tran drift82 avg v(outp,outn) from={3.9*dwell} to={4*dwell}
 
+.meas tran stop_s find time at={4*dwell}
 .save v(outp) v(outn)
 .tran 1n {4*dwell} 0 {1/(16*82e9)}
 
@@ -41,5 +42,6 @@ set num_threads=1
 run
 linearize v(outp) v(outn)
 write flat.raw
+quit
 .endc
 .end

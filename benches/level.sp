@@ -29,6 +29,7 @@ cloadn outn 0 1p
 .meas tran emit_level avg v(xdut.xcore.e1,xdut.xcore.e2) from={2.6*dwell} to={3*dwell}
 .meas tran drift_level avg v(outp,outn) from={2.8*dwell} to={3*dwell}
 
+.meas tran stop_s find time at={3*dwell}
 .save v(outp) v(outn) v(xdut.xcore.e1) v(xdut.xcore.e2)
 .tran 1n {3*dwell} 0 {1/(16*freq)}
 
@@ -37,5 +38,6 @@ set num_threads=1
 run
 linearize v(outp) v(outn) v(xdut.xcore.e1) v(xdut.xcore.e2)
 write level.raw
+quit
 .endc
 .end

@@ -21,5 +21,6 @@ op
 let vos_mv = v(vos)
 let emitters_mv = v(emitters)
 print vos_mv emitters_mv
+quit
 .endc
 .end

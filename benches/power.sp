@@ -23,5 +23,6 @@ cloadn outn 0 1p
 .control
 set num_threads=1
 run
+quit
 .endc
 .end

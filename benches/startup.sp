@@ -12,6 +12,7 @@ xdut vdd 0 iref rfin outp outn sigil_watch
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+.meas tran stop_s find time at=40u
 .save v(vdd) v(outp) v(outn)
 .tran 5n 40u uic
 
@@ -19,5 +20,6 @@ cloadn outn 0 1p
 set num_threads=1
 run
 write startup.raw v(vdd) v(outp) v(outn)
+quit
 .endc
 .end

@@ -1,0 +1,24 @@
+three 50 ohm ports on known loads
+* each probe source carries the current into its port
+vs1 s1 0 dc 0 ac 2
+rs1 s1 a1 50
+vp1 a1 p1 0
+rl1 p1 0 50
+
+vs2 s2 0 dc 0 ac 2
+rs2 s2 a2 50
+vp2 a2 p2 0
+rl2 p2 0 25
+
+vs3 s3 0 dc 0 ac 2
+rs3 s3 a3 50
+vp3 a3 p3 0
+rl3 p3 0 50
+cl3 p3 0 40f
+
+.control
+set num_threads=1
+ac lin 21 67e9 87e9
+write s11_loads.raw v(p1) i(vp1) v(p2) i(vp2) v(p3) i(vp3)
+.endc
+.end
