@@ -86,7 +86,7 @@ def size_resistor(tables, name, entry):
     length = on_grid((float(entry["r"]) * width - end) / sheet)
     if length < 1:
         raise SizeError(f"{name}: {entry['r']} ohm at w = {width} um is shorter than 1 um; take a narrower resistor")
-    return {"w": f"{width:.2f}u", "l": f"{length:.2f}u"}, f"{float(entry['r']):g} ohm, {entry['reason']}"
+    return {"w": f"{width:.2f}u", "l": f"{length:.2f}u", "r": f"{float(entry['r']):g}"}, f"{float(entry['r']):g} ohm, {entry['reason']}"
 
 
 def size_capacitor(tables, name, entry):
@@ -95,7 +95,7 @@ def size_capacitor(tables, name, entry):
     side = on_grid((-4 * fringe + math.sqrt(16 * fringe ** 2 + 4 * area * target)) / (2 * area))
     if side < 1.14:
         raise SizeError(f"{name}: {entry['c']} F needs a plate under the kit's 1.14 um")
-    return {"w": f"{side:.2f}u", "l": f"{side:.2f}u"}, f"{target * 1e3:.4g} ff, {entry['reason']}"
+    return {"w": f"{side:.2f}u", "l": f"{side:.2f}u", "c": f"{float(entry['c']):g}"}, f"{target * 1e3:.4g} ff, {entry['reason']}"
 
 
 SIZERS = {"sg13_lv_nmos": (MOS_KEYS, size_mos), "sg13_lv_pmos": (MOS_KEYS, size_mos),

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""make law and make budget: sweeps of the level and offset benches run outside sign-off, several at a time."""
+
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from sim import ROOT, SimError, run  # noqa: E402
+from sigil_watch import SigilError, errors, law, rawfile  # noqa: E402
+
+LEVEL = ROOT / "benches" / "level.sp"
+OFFSET = ROOT / "benches" / "offset.sp"
+LAW_DBM = list(range(-20, 6))
+SEEDS = range(1, 31)
+
+
+def level_run(name, pin, corner="typical", temp=None, freq=77e9):
+    folder = ROOT / "build" / "sweep" / name
+    figures, folder = run(LEVEL, corner, temp, None, [("pin", pin), ("freq", freq)], folder)
+    for key in ("out_level", "emit_level", "out_zero", "stop_s"):
+        if key not in figures:
+            raise SimError(f"{name}: the log has no {key}")
+    rawfile.read(folder / "level.raw", stop=figures["stop_s"])
+    return figures
+
+
+def parallel(jobs, tasks):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def fit_law(jobs):
+    results = parallel(jobs, {pin: (lambda pin=pin: level_run(f"law_{pin}", pin)) for pin in LAW_DBM})
+    sweep = ROOT / "build" / "law" / "sweep.csv"
+    sweep.parent.mkdir(parents=True, exist_ok=True)
+    rows = [(pin, results[pin]["out_level"]) for pin in LAW_DBM]
+    sweep.write_text("dbm,volts\n" + "".join(f"{pin},{volts!r}\n" for pin, volts in rows))
+    powers, volts = np.array(rows).T
+    errors.check_rising(powers, volts)
+    fitted, residual = law.fit(powers, volts)
+    law.write(fitted, ROOT / "design" / "law.txt", "make law (tools/sweep.py law), benches/level.sp at typical, 77 GHz, -20 to +5 dBm in 1 dB steps",
+              rms=residual, span=(LAW_DBM[0], LAW_DBM[-1]))
+    worst = errors.worst(errors.input_errors(powers, volts, fitted))
+    print(f"law: a = {fitted.a:.6g} V, b = {fitted.b:.6g} /sqrt(W), c = {fitted.c:.6g} V")
+    print(f"law: rms residual {1e3 * residual:.4g} mV, worst fit error {worst:+.3f} dB")
+    print(f"law: zero-rf output {1e3 * results[LAW_DBM[0]]['out_zero']:.4g} mV")
+
+
+def budget(jobs):
+    fitted = law.read(ROOT / "design" / "law.txt")
+    tasks = {("temp", temp): (lambda temp=temp: level_run(f"budget_temp_{temp}", -10, temp=temp)) for temp in (-40, 27, 125)}
+    tasks |= {("freq", ghz): (lambda ghz=ghz: level_run(f"budget_freq_{ghz}", -10, freq=ghz * 1e9)) for ghz in (72, 77, 82)}
+    tasks |= {("seed", seed): (lambda seed=seed: run(OFFSET, "typical", params=(), seed=seed,
+                                                        folder=ROOT / "build" / "sweep" / f"offset_{seed}")[0]) for seed in SEEDS}
+    results = parallel(jobs, tasks)
+
+    offsets = np.array([results[("seed", seed)]["vos_mv"] for seed in SEEDS])
+    mean, sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
+    small = float(fitted.volts(-20) - fitted.c)
+    print("item                                   figure")
+    print(f"offset at the emitters, 30 seeds       mean {mean:+.3f} mV, sigma {sigma:.3f} mV, 3 sigma {3 * sigma:.3f} mV")
+    print(f"offset input-referred at -20 dBm       3 sigma {10 * math.log10(1 + 3e-3 * sigma * core_gain() / small):+.3f} dB")
+    for temp in (-40, 27, 125):
+        error = fitted.dbm(results[("temp", temp)]["out_level"]) + 10
+        print(f"responsivity at -10 dBm, {temp:>4} C        {error:+.3f} dB")
+    readings = [fitted.dbm(results[("freq", ghz)]["out_level"]) for ghz in (72, 77, 82)]
+    for ghz, reading in zip((72, 77, 82), readings):
+        print(f"reading at -10 dBm, {ghz} GHz            {reading + 10:+.3f} dB")
+    print(f"ripple over 72 to 82 GHz               {max(readings) - min(readings):.3f} dB")
+    print("runs: benches/level.sp at typical (1.2 V) and benches/offset.sp with the kit's mismatch sections, seeds 1 to 30")
+
+
+def core_gain():
+    """R2/R1 of the core, from the nominal values that make size records."""
+    values = {}
+    for line in (ROOT / "design" / "sizes.spice").read_text().splitlines():
+        for word in line.split()[1:] if line.startswith(".param") else []:
+            name, _, value = word.partition("=")
+            values[name] = value
+    try:
+        return float(values["core_r2_r"]) / float(values["core_r1_r"])
+    except (KeyError, ValueError):
+        raise SimError("design/sizes.spice gives no core_r1_r and core_r2_r") from None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", choices=["law", "budget"])
+    parser.add_argument("--jobs", type=int, default=6, help="ngspice runs at once, one thread each")
+    args = parser.parse_args()
+    if args.jobs < 1:
+        sys.exit("sweep: --jobs takes a whole number of 1 or more")
+    try:
+        (fit_law if args.what == "law" else budget)(args.jobs)
+    except (SimError, SigilError, OSError) as error:
+        sys.exit(f"sweep: {error}")
+
+
+if __name__ == "__main__":
+    main()
