@@ -1,26 +1,23 @@
-sigil-watch differential and common-mode loop gain
+* sigil-watch loops: differential and common-mode loop gain
+.include harness.sp
+.include ../design/sigil_watch.sp
+
 .param vdd=1.2
 .param sv=1 si=0 side=-1
-.include ../design/core.sp
 
-vsupply vdd 0 {vdd}
-iref vdd iref 10u
-rref vdd iref 10Meg
+vdd vdd 0 {vdd}
+vref supply 0 {vdd}
+xref supply iref reference_source
+rsource rfin 0 50
 
-* base network stand-in, vbb near 0.89 vdd
-Xdivider_top vdd vbb 0 rppd w=0.5e-6 l=50e-6
-Xdivider_bottom vbb 0 0 rppd w=0.5e-6 l=410e-6
-Xbase_1 vbb b1 0 rppd w=0.5e-6 l=190e-6
-Xbase_2 vbb b2 0 rppd w=0.5e-6 l=63e-6
-
-xcore vdd 0 iref b1 b2 outp outn core
-cload_p outp 0 1p
-cload_n outn 0 1p
+xdut vdd 0 iref rfin outp outn sigil_watch
+cloadp outp 0 1p
+cloadn outn 0 1p
 
 * Tian probes across the output isolation resistors
 * The voltage probe sits in parallel with the isolation resistor, so the break current is the probe current plus the resistor current, taken from an identical resistor driven by the same voltage.
-vprobe_p outp xcore.amp_p dc 0 ac {0.5*sv}
-vprobe_n outn xcore.amp_n dc 0 ac {0.5*sv*side}
+vprobe_p outp xdut.xcore.amp_p dc 0 ac {0.5*sv}
+vprobe_n outn xdut.xcore.amp_n dc 0 ac {0.5*sv*side}
 iprobe_p 0 outp dc 0 ac {0.5*si}
 iprobe_n 0 outn dc 0 ac {0.5*si*side}
 Xisolation_copy copy 0 0 rppd w={core_isolation_w} l={core_isolation_l}
@@ -78,5 +75,6 @@ meas ac dc_cm_db find loop_db at=1e3
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "fc_cm_mhz = $&fc_cm_mhz"
 echo "dc_cm_db = $&dc_cm_db"
+quit
 .endc
 .end

@@ -41,7 +41,7 @@ class Tables:
             for row in rows:
                 by_length.setdefault(float(row["l_um"]), []).append((float(row["gm_id"]), float(row["id_per_um"])))
             self.mos[kind] = {length: np.array(sorted(points)) for length, points in by_length.items()}
-        self.passive = {row["device"]: (float(row["per_square_or_ff_um2"]), float(row["end_ohm_um_or_ff_um"]))
+        self.passive = {row["device"]: (float(row["per_square_or_pf_um2"]), float(row["end_ohm_um_or_pf_um"]))
                         for row in read_table(folder / "passive.csv")}
 
     def current_density(self, kind, length, gm_id):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-LENGTHS_UM = [0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0]
+LENGTHS_UM = [0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 12.0]
 MOS_WIDTH_UM = 10.0
 HEADER = """.lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ

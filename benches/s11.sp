@@ -1,0 +1,33 @@
+* sigil-watch s11: ac match at the pad with the circuit biased
+.include harness.sp
+.include ../design/sigil_watch.sp
+
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+vref supply 0 {vdd}
+xref supply iref reference_source
+
+* 50 ohm port, open-circuit voltage 1, so the available voltage is 0.5
+vsource source 0 dc 0 ac 1
+rport source port 50
+vport port rfin dc 0
+
+xdut vdd 0 iref rfin outp outn sigil_watch
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+set num_threads=1
+save rfin vport#branch xdut.b1 xdut.xcore.xrect.q1_emitter
+ac lin 41 62e9 92e9
+write s11.raw v(rfin) i(vport)
+
+* loss from the available voltage to q1's junction
+let junction = mag(v(xdut.b1) - v(xdut.xcore.xrect.q1_emitter))
+meas ac junction_77 find junction at=77e9
+let loss_db = 20*log10(0.5/junction_77)
+echo "loss_db = $&loss_db"
+quit
+.endc
+.end

@@ -1,0 +1,30 @@
+* sigil-watch pad and feed line
+* Lumped estimates, not kit devices: each element carries the loss of Q 15 at 77 GHz.
+
+.param feed_q=15
+.param feed_w=4.838e11
+.param pad_c=30f
+* line and stub chosen on the s11 bench for the best worst case over the three corners
+.param line_z=70 line_length=150u line_velocity=1.5e8
+.param line_l={line_z*line_length/line_velocity} line_c={line_length/(line_z*line_velocity)}
+.param stub_l=46p
+
+.subckt pad_feed rfin term vss
+
+* pad
+Cpad rfin vss {pad_c}
+Rpad rfin vss {feed_q/(feed_w*pad_c)}
+
+* topmetal2 feed line as one pi section
+Cline_in rfin vss {line_c/2}
+Rline_in rfin vss {2*feed_q/(feed_w*line_c)}
+Lline rfin line {line_l}
+Rline line term {feed_w*line_l/feed_q}
+Cline_out term vss {line_c/2}
+Rline_out term vss {2*feed_q/(feed_w*line_c)}
+
+* shunt stub, resonates the termination node
+Lstub term stub {stub_l}
+Rstub stub vss {feed_w*stub_l/feed_q}
+
+.ends pad_feed

@@ -1,0 +1,33 @@
+* sigil-watch top level
+.include sizes.spice
+.include pad_feed.sp
+.include core.sp
+
+.subckt sigil_watch vdd vss iref rfin outp outn
+
+* rf input
+xfeed rfin term vss pad_feed
+Xtermination term vss vss rsil w={top_termination_w} l={top_termination_l} ; 50 ohm, 4.5 um for 8 ma rms
+Xcoupling term coupled cap_cmim w={top_coupling_w} l={top_coupling_l} ; 0.6 pf, ten times the q1 array
+
+* base network
+Xdivider_top vdd vbb vss rhigh w={top_divider_top_w} l={top_divider_top_l} ; vbb at 0.9 vdd
+Xdivider_bottom vbb vss vss rhigh w={top_divider_bottom_w} l={top_divider_bottom_l} ; 5 ua
+Xbase_1 vbb b1 vss rppd w={top_base_1_w} l={top_base_1_l} ; 20 kohm, rf isolation
+Xbase_2 vbb b2 vss rppd w={top_base_2_w} l={top_base_2_l} ; a third of base_1
+Xbase_2_bypass b2 vss cap_cmim w={top_base_2_bypass_w} l={top_base_2_bypass_l} ; 2 pf
+
+xcore vdd vss iref b1 b2 outp outn core
+
+* estimated wire loads
+* The base wiring of the q1 array (about 25 um) is an inductance in series with it, not only a load, and extraction will not find it.
+Lwire_base coupled wire_base 15p
+Rwire_base wire_base b1 0.6 ; q of 12 at 77 ghz
+Cwire_term term vss 10f ; rf routing
+Cwire_plate term vss 6f ; coupling bottom plate, 1% of its value
+Cwire_base b1 vss 4f ; array base wiring
+Cwire_outp outp vss 20f ; output routing to the monitor
+Cwire_outn outn vss 20f ; output routing to the monitor
+Cwire_iref iref vss 20f ; reference routing
+
+.ends sigil_watch
