@@ -3,9 +3,12 @@
 .include ../design/sigil_watch.sp
 
 .param vdd=1.2
-.param dwell=400n
-.param edge=2n
+.param dwell=160n
+.param edge=1n
 .param amplitude={sqrt(0.4*pwr(10, -10/10))}
+
+* trapezoidal steps of a twelfth of the fastest carrier's cycle, as in detect
+.option reltol=2e-4 trtol=50 method=trap
 
 vdd vdd 0 {vdd}
 vref supply 0 {vdd}
@@ -24,23 +27,27 @@ rsource source rfin 50
 xdut vdd 0 iref rfin outp outn sigil_watch
 cloadp outp 0 1p
 cloadn outn 0 1p
+boutput output 0 v = v(outp) - v(outn)
 
 * the first carrier settles from zero rf, so it dwells twice as long
-.meas tran out72 avg v(outp,outn) from={1.8*dwell} to={2*dwell}
-.meas tran out77 avg v(outp,outn) from={2.8*dwell} to={3*dwell}
-.meas tran out82 avg v(outp,outn) from={3.8*dwell} to={4*dwell}
-.meas tran drift72 avg v(outp,outn) from={1.9*dwell} to={2*dwell}
-.meas tran drift77 avg v(outp,outn) from={2.9*dwell} to={3*dwell}
-.meas tran drift82 avg v(outp,outn) from={3.9*dwell} to={4*dwell}
+.meas tran out72 avg v(output) from={1.8*dwell} to={2*dwell}
+.meas tran out77 avg v(output) from={2.8*dwell} to={3*dwell}
+.meas tran out82 avg v(output) from={3.8*dwell} to={4*dwell}
+.meas tran early72 avg v(output) from={1.8*dwell} to={1.9*dwell}
+.meas tran late72 avg v(output) from={1.9*dwell} to={2*dwell}
+.meas tran early77 avg v(output) from={2.8*dwell} to={2.9*dwell}
+.meas tran late77 avg v(output) from={2.9*dwell} to={3*dwell}
+.meas tran early82 avg v(output) from={3.8*dwell} to={3.9*dwell}
+.meas tran late82 avg v(output) from={3.9*dwell} to={4*dwell}
 
-.meas tran stop_s find time at={4*dwell}
-.save v(outp) v(outn)
-.tran 1n {4*dwell} 0 {1/(16*82e9)}
+.meas tran stop_s param='4*dwell'
+.save v(outp) v(outn) v(output)
+.tran 1n {4*dwell} 0 {1/(12*82e9)}
 
 .control
 set num_threads=1
 run
-linearize v(outp) v(outn)
+linearize v(outp) v(outn) v(output)
 write flat.raw
 quit
 .endc

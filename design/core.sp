@@ -23,8 +23,8 @@ Xr1_1 e1 x1 vss rppd w={core_r1_w} l={core_r1_l} ; 100 kohm
 Xr1_2 e2 x2 vss rppd w={core_r1_w} l={core_r1_l} ; 100 kohm
 Xr2_1 outn x1 vss rppd w={core_r2_w} l={core_r2_l} ; gain of one
 Xr2_2 outp x2 vss rppd w={core_r2_w} l={core_r2_l} ; gain of one
-Xcf_1 x1 outn cap_cmim w={core_cf_w} l={core_cf_l} ; cancels the input pole
-Xcf_2 x2 outp cap_cmim w={core_cf_w} l={core_cf_l} ; cancels the input pole
+Xcf_1 x1 outn cap_cmim w={core_cf_w} l={core_cf_l} ; sets the settling time
+Xcf_2 x2 outp cap_cmim w={core_cf_w} l={core_cf_l} ; sets the settling time
 
 * e2 balance
 * Both outputs feed e2 through r1 plus r2 each, so e2 takes three times the feedback current of e1 and both sinks lose the same fraction at zero RF.

@@ -86,6 +86,10 @@ def flat(folder):
     inferred = law.read(LAW_FILE).dbm(np.array(readings))
     figures = {f"reading_{frequency}_dbm": power for frequency, power in zip(FLAT_GHZ, inferred)}
     figures["spread_db"] = float(np.max(inferred) - np.min(inferred))
+    lates = needed(values, *(f"late{frequency}" for frequency in FLAT_GHZ))
+    earlies = needed(values, *(f"early{frequency}" for frequency in FLAT_GHZ))
+    for frequency, late, early in zip(FLAT_GHZ, lates, earlies):
+        figures[f"drift_{frequency}_mv"] = 1e3 * (late - early)
     return figures
 
 

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +24,16 @@ class SimError(RuntimeError):
     pass
 
 
+def signoff_options():
+    """The [spice] options that sign-off puts ahead of every deck, so that runs here match its runs."""
+    path = ROOT / "signoff" / "sigil_watch.toml"
+    try:
+        options = tomllib.loads(path.read_text())["spice"]["options"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SimError(f"no [spice] options in {path}: {error}") from None
+    return options
+
+
 def header(corner, temp, vdd, mismatch_seed=None):
     models = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
     settings = CORNERS[corner]
@@ -30,7 +41,7 @@ def header(corner, temp, vdd, mismatch_seed=None):
     sections = {"MOSlv": f"mos_{settings['mos']}{end}", "RES": f"res_{settings['passive']}{end}",
                 "CAP": f"cap_{settings['passive']}{end}", "HBT": f"hbt_{settings['passive']}{end}"}
     lines = [f".lib {models}/corner{file}.lib {section}" for file, section in sections.items()]
-    lines += [f".option seed={mismatch_seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".option seed={mismatch_seed or 1} {signoff_options()}", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 
