@@ -47,6 +47,7 @@ boutput output 0 v = v(outp) - v(outn)
 .control
 set num_threads=1
 run
+rusage all
 linearize v(outp) v(outn) v(output)
 write flat.raw
 quit

@@ -43,6 +43,7 @@ bemitters emitters 0 v = v(xdut.xcore.e1) - v(xdut.xcore.e2)
 .control
 set num_threads=1
 run
+rusage all
 linearize v(outp) v(outn) v(output) v(emitters)
 write level.raw
 quit

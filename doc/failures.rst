@@ -50,3 +50,27 @@ Device tables too short for the long mirrors
 
 `make size` refused the 10 µm reference and fold-sink lengths, because the gm/ID tables were swept only up to 8 µm.
 The sweep now reaches 12 µm.
+
+Rectified level wrong with the default tolerances
+-------------------------------------------------
+
+The rise of V(e1) − V(e2) at −20 dBm moved between 5.9 and 14 mV with the time step, in no order, at the default reltol of 1e-3.
+Gear integration also damped the carrier at the junction and read 10% low at 16 points a cycle.
+With reltol at 1e-4 and 64 points a cycle, trapezoidal and gear runs agree on 7.09 mV, which is near the 7.2 mV that the loss and the law predict.
+The RF benches now set trapezoidal integration, reltol 2e-4 and trtol 50 with a step of a twelfth of a carrier cycle.
+Against the 64-point run this reads 7.11 mV at −20 dBm and 1.2% high at +5 dBm (about 0.1 dB), at a third of the cost.
+
+Gain stage too slow for the detect run
+--------------------------------------
+
+The output settled with a time constant of 55 ns after each step, and needed 260 ns to come within 1%.
+Cf had been set to Cin·R1/R2 (0.55 pF), which flattens the feedback factor but puts the closed-loop pole at R2·Cf.
+At the measured 1.9 ms a timepoint, seven levels would have taken about an hour a corner.
+Cf is now 0.3 pF, the output comes within 1% in 130 ns at typical, and the differential loop keeps 84° of phase margin.
+Smaller values settle no faster, because the loop itself then rings.
+
+Two-node voltages in measures
+-----------------------------
+
+`.meas` on v(outp,outn) or on v(xdut.xcore.e1,xdut.xcore.e2) stopped the run with "no such vector".
+The benches now form each difference with a behavioural source (output, emitters) and measure that node.

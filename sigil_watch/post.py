@@ -38,6 +38,21 @@ def needed(values, *names):
     return [values[name] for name in names]
 
 
+CPU = re.compile(r"^\s*(Transient analysis time|Transient timepoints)\s*=\s*(\S+)", re.M)
+
+
+def cpu(folder):
+    """Seconds of transient analysis and per accepted or rejected timepoint, from the log's rusage."""
+    found = dict(CPU.findall((folder / "run.log").read_text(errors="replace")))
+    try:
+        seconds, points = float(found["Transient analysis time"]), int(found["Transient timepoints"])
+    except (KeyError, ValueError):
+        raise MeasurementError("the log has no transient time and timepoints from rusage") from None
+    if points <= 0:
+        raise MeasurementError("the log gives no transient timepoints")
+    return {"transient_s": seconds, "ms_per_point": 1e3 * seconds / points}
+
+
 def run_log(folder):
     path = folder / "run.log"
     logcheck.check_file(path)
@@ -69,7 +84,7 @@ def detect(folder):
         figures[f"dev_{level_name(power)}_db"] = error
     for power, drift in zip([None, *DETECT_DBM], drifts):
         figures[f"drift_{level_name(power)}_mv"] = 1e3 * drift
-    return figures
+    return figures | cpu(folder)
 
 
 def level_name(power):
@@ -90,7 +105,7 @@ def flat(folder):
     earlies = needed(values, *(f"early{frequency}" for frequency in FLAT_GHZ))
     for frequency, late, early in zip(FLAT_GHZ, lates, earlies):
         figures[f"drift_{frequency}_mv"] = 1e3 * (late - early)
-    return figures
+    return figures | cpu(folder)
 
 
 def match(folder):
