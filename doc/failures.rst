@@ -65,7 +65,7 @@ Gain stage too slow for the detect run
 
 The output settled with a time constant of 55 ns after each step, and needed 260 ns to come within 1%.
 Cf had been set to Cin·R1/R2 (0.55 pF), which flattens the feedback factor but puts the closed-loop pole at R2·Cf.
-At the measured 1.9 ms a timepoint, seven levels would have taken about an hour a corner.
+At the measured 2 ms a timepoint, seven levels would have taken about an hour a corner.
 Cf is now 0.3 pF, the output comes within 1% in 130 ns at typical, and the differential loop keeps 84° of phase margin.
 Smaller values settle no faster, because the loop itself then rings.
 

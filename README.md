@@ -19,7 +19,43 @@ It takes −20 to +5 dBm at 72 to 82 GHz, runs from one 1.08 to 1.32 V supply ov
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the whole sign-off, `signoff run signoff/sigil_watch.toml`, as `.ci/run` runs it, on the schematic with estimated wire loads.
+The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss and wcs, 1.08 V, −40 °C) and fast_hot (ff and bcs, 1.32 V, 125 °C).
+
+| row | limit | typical | slow_cold | fast_hot | state |
+|---|---|---|---|---|---|
+| conformance, −20 to +5 dBm | ≤ 2 dB | 0.020 | 0.349 | 0.856 | met |
+| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.020 | 0.320 | 0.784 | met (stretch) |
+| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 6.818 | | | met |
+| function, smallest step of outp − outn | ≥ 2 mV | 6.115 | 6.607 | 5.083 | met |
+| s11, 72 to 82 GHz | ≤ −8 dB | −19.51 | −15.31 | −15.39 | met |
+| s11_stretch | ≤ −12 dB | −19.51 | −15.31 | −15.39 | met (stretch) |
+| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 0.347 | 0.086 | 0.626 | met |
+| offset, 3σ of 30 samples at the emitters | ±4 mV | 3.78 | | | met |
+| pm_dm | ≥ 50° | 83.9 | 84.7 | 83.6 | met |
+| pm_cm | ≥ 50° | 77.0 | 72.1 | 87.3 | met |
+| power at 1.2 V | ≤ 240 µW | 206.9 | | | met |
+| startup | ≤ 20 µs | 0.30 | 0.38 | 0.11 | met |
+| model, Verilog-A against the transistors | ≤ 1 dB | | | | not built, pending |
+| iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.880 | 0.710 | 1.061 | met |
+| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.88 | 1.49 | 0.46 | met |
+| offset_nominal, without mismatch | ±1 mV | −0.004 | −0.003 | −0.005 | met |
+
+The last three rows are the project's own.
+The run ends SIGNOFF OPEN, because the model row and the drawn core are not built yet.
+signoff/pending lists them, with every other item still open.
+
+`make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30) gives the first input-referred error budget:
+
+| item | figure |
+|---|---|
+| offset at the emitters, 30 seeds | σ 1.25 mV, 3σ 3.74 mV |
+| rectifier alone, 30 seeds | σ 0.70 mV, 3σ 2.08 mV |
+| that offset, input-referred at −20 dBm | 3σ +2.06 dB |
+| responsivity at −10 dBm, −40 °C and 125 °C against 27 °C | +0.18 dB, −0.49 dB |
+| reading at −10 dBm, 72 and 82 GHz against 77 GHz | −0.13 dB, +0.13 dB |
+
+Note that the offset row's own ±4 mV, taken whole, moves the reading at −20 dBm by about 2 dB, so an untrimmed part can use the whole conformance limit at the bottom of the range.
 
 ## Ports
 
@@ -57,7 +93,13 @@ Two commands set up the work and run it:
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
 
-SIMULATION_TIME
+## Simulation time
+
+The transient benches integrate the 77 GHz carrier at 12 points a cycle.
+Each timepoint of the whole circuit costs 2.2 to 2.5 ms on one thread (signoff run, detect and flat, all three corners).
+detect (1 µs: 40 ns at zero RF, then six levels of 160 ns) takes 34 min at typical and 38 min at slow_cold and fast_hot.
+flat (640 ns) takes 23 to 25 min.
+The whole sign-off ran in 38 min on 8 cores, with two other ngspice runs beside it.
 
 ## Documents
 
