@@ -33,7 +33,7 @@ Figures name the run that made them.
      - high
      - R1 of 100 kΩ, filters at 0.7 and 2.1 pF, Cf reduced to 0.3 pF so that each level settles within 1% in about 130 ns, dwell of 160 ns a level, integration at 12 points a carrier cycle.
      - detect prints each level's drift over the last fifth of its dwell and the seconds per timepoint; CI's total time.
-     - Measured, over the plan's budget. 2.2 to 2.5 ms a timepoint; detect 34 to 38 min a corner against 10, flat 23 to 25 min against 6 (signoff run, all corners). The worst drift over a last fifth is 1.57 mV at +5 dBm at slow_cold, 0.4% of the reading. Both budgets are listed in signoff/pending.
+     - Measured, over the plan's budget. 2.2 to 2.5 ms a timepoint; detect 34 to 37 min a corner against 10, flat 24 to 26 min against 6, and 38 min for the whole CI run (.ci/run on a clean clone, all corners). The worst drift over a last fifth is 1.57 mV at +5 dBm at slow_cold, 0.4% of the reading. Both budgets are listed in signoff/pending.
    * - R4
      - Conformance at the rsil crossings (rsil bcs at −40 °C, wcs at 125 °C) reaches −1.6 and +1.3 dB at +5 dBm from the termination alone.
      - medium

@@ -59,6 +59,7 @@ Gear integration also damped the carrier at the junction and read 10% low at 16 
 With reltol at 1e-4 and 64 points a cycle, trapezoidal and gear runs agree on 7.09 mV, which is near the 7.2 mV that the loss and the law predict.
 The RF benches now set trapezoidal integration, reltol 2e-4 and trtol 50 with a step of a twelfth of a carrier cycle.
 Against the 64-point run this reads 7.11 mV at −20 dBm and 1.2% high at +5 dBm (about 0.1 dB), at a third of the cost.
+These figures come from 15 ns runs of the whole circuit at typical from RF turn-on, averaging the emitters over the last 5 ns; they were design runs and are not kept as benches.
 
 Gain stage too slow for the detect run
 --------------------------------------
@@ -66,8 +67,9 @@ Gain stage too slow for the detect run
 The output settled with a time constant of 55 ns after each step, and needed 260 ns to come within 1%.
 Cf had been set to Cin·R1/R2 (0.55 pF), which flattens the feedback factor but puts the closed-loop pole at R2·Cf.
 At the measured 2 ms a timepoint, seven levels would have taken about an hour a corner.
-Cf is now 0.3 pF, the output comes within 1% in 130 ns at typical, and the differential loop keeps 84° of phase margin.
-Smaller values settle no faster, because the loop itself then rings.
+Cf is now 0.3 pF, the output comes within 1% in 130 ns at typical, and the differential loop keeps 84° of phase margin (signoff run).
+Smaller values settle hardly faster, because the response then overshoots.
+The settling times come from a 1 µA current step into e1 at typical, a design run that is not kept as a bench.
 
 Two-node voltages in measures
 -----------------------------

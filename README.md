@@ -96,10 +96,11 @@ SIGNOFF OPEN means that everything that failed is on the open list in signoff/pe
 ## Simulation time
 
 The transient benches integrate the 77 GHz carrier at 12 points a cycle.
-Each timepoint of the whole circuit costs 2.2 to 2.5 ms on one thread (signoff run, detect and flat, all three corners).
-detect (1 µs: 40 ns at zero RF, then six levels of 160 ns) takes 34 min at typical and 38 min at slow_cold and fast_hot.
-flat (640 ns) takes 23 to 25 min.
-The whole sign-off ran in 38 min on 8 cores, with two other ngspice runs beside it.
+Each timepoint of the whole circuit costs 2.2 to 2.5 ms on one thread.
+detect (1 µs: 40 ns at zero RF, then six levels of 160 ns) takes 34 min at typical and 37 min at slow_cold and fast_hot.
+flat (640 ns) takes 24 to 26 min.
+A whole `.ci/run` on a clean clone took 38 min (2273 s) on 8 cores, 37 min of it in the sign-off.
+These times come from that run, detect and flat at all three corners.
 
 ## Documents
 
