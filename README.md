@@ -42,6 +42,7 @@ The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss and wcs, 1.08 V, −4
 | offset_nominal, without mismatch | ±1 mV | −0.004 | −0.003 | −0.005 | met |
 
 The last three rows are the project's own.
+Every MOS carries the junction areas and perimeters that the kit's sg13_lv wrappers compute from its width and finger count, because the netlists pass no as, ad, ps or pd.
 The run ends SIGNOFF OPEN, because the model row and the drawn core are not built yet.
 signoff/pending lists them, with every other item still open.
 
