@@ -68,11 +68,11 @@ def budget(jobs):
 
     offsets = np.array([results[("seed", seed)]["vos_mv"] for seed in SEEDS])
     mean, sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
-    rectifier = np.array([results[("rectifier", seed)]["emitters_mv"] for seed in SEEDS])
+    rectifier_sigma = float(np.std([results[("rectifier", seed)]["emitters_mv"] for seed in SEEDS], ddof=1))
     small = float(fitted.volts(-20) - fitted.c)
     print("item                                   figure")
     print(f"offset at the emitters, 30 seeds       mean {mean:+.3f} mV, sigma {sigma:.3f} mV, 3 sigma {3 * sigma:.3f} mV")
-    print(f"rectifier alone, 30 seeds              sigma {np.std(rectifier, ddof=1):.3f} mV, 3 sigma {3 * np.std(rectifier, ddof=1):.3f} mV")
+    print(f"rectifier alone, 30 seeds              sigma {rectifier_sigma:.3f} mV, 3 sigma {3 * rectifier_sigma:.3f} mV")
     print(f"offset input-referred at -20 dBm       3 sigma {10 * math.log10(1 + 3e-3 * sigma * core_gain() / small):+.3f} dB")
     for temp in (-40, 27, 125):
         error = fitted.dbm(results[("temp", temp)]["out_level"]) + 10
@@ -81,7 +81,7 @@ def budget(jobs):
     for ghz, reading in zip((72, 77, 82), readings):
         print(f"reading at -10 dBm, {ghz} GHz            {reading + 10:+.3f} dB")
     print(f"ripple over 72 to 82 GHz               {max(readings) - min(readings):.3f} dB")
-    print("runs: benches/level.sp at typical (1.2 V) benches/offset.sp and benches/rectifier_offset.sp with the kit's mismatch sections, seeds 1 to 30")
+    print("runs: benches/level.sp at typical (1.2 V), benches/offset.sp and benches/rectifier_offset.sp with the kit's mismatch sections, seeds 1 to 30")
 
 
 def core_gain():
