@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that went in.
+The figures of the first four entries come from operating-point and loop runs of the gain-stage blocks made while they were designed; those runs were not kept, and their corner was not recorded.
+The later entries name their runs.
 
 Bias mirror ratios off by 8%
 ----------------------------
