@@ -3,6 +3,15 @@
 .include pad_feed.sp
 .include core.sp
 
+* base network of the rectifier: a divider near the rail and a base resistor to each array
+.subckt base_network vdd vss b1 b2
+Xdivider_top vdd vbb vss rhigh w={top_divider_top_w} l={top_divider_top_l} ; vbb at 0.9 vdd
+Xdivider_bottom vbb vss vss rhigh w={top_divider_bottom_w} l={top_divider_bottom_l} ; 5 ua
+Xbase_1 vbb b1 vss rppd w={top_base_1_w} l={top_base_1_l} ; 20 kohm, rf isolation
+Xbase_2 vbb b2 vss rppd w={top_base_2_w} l={top_base_2_l} ; a third of base_1
+Xbase_2_bypass b2 vss cap_cmim w={top_base_2_bypass_w} l={top_base_2_bypass_l} ; 2 pf
+.ends base_network
+
 .subckt sigil_watch vdd vss iref rfin outp outn
 
 * rf input
@@ -10,12 +19,7 @@ xfeed rfin term vss pad_feed
 Xtermination term vss vss rsil w={top_termination_w} l={top_termination_l} ; 50 ohm, 4.5 um for 8 ma rms
 Xcoupling term coupled cap_cmim w={top_coupling_w} l={top_coupling_l} ; 0.6 pf, ten times the q1 array
 
-* base network
-Xdivider_top vdd vbb vss rhigh w={top_divider_top_w} l={top_divider_top_l} ; vbb at 0.9 vdd
-Xdivider_bottom vbb vss vss rhigh w={top_divider_bottom_w} l={top_divider_bottom_l} ; 5 ua
-Xbase_1 vbb b1 vss rppd w={top_base_1_w} l={top_base_1_l} ; 20 kohm, rf isolation
-Xbase_2 vbb b2 vss rppd w={top_base_2_w} l={top_base_2_l} ; a third of base_1
-Xbase_2_bypass b2 vss cap_cmim w={top_base_2_bypass_w} l={top_base_2_bypass_l} ; 2 pf
+xbase vdd vss b1 b2 base_network
 
 xcore vdd vss iref b1 b2 outp outn core
 

@@ -21,7 +21,7 @@ Figures name the run that made them.
      - high
      - Q1 is 16 and Q2 48 separately instanced Nx=1 units at 0.625 µA each, with unit sinks in the same ratio.
      - rectifier_offset bench over seeds 1 to 30 before the ota was sized; offset row (30 samples).
-     - Rectifier alone: σ 0.695 mV, 3σ 2.08 mV (`make budget`, rectifier_offset at typical). Offset row: 3σ 3.78 mV against ±4 mV, met (signoff run, typical, 30 samples).
+     - Rectifier alone: σ 0.687 mV, 3σ 2.06 mV (`make budget`, rectifier_offset at typical, on the top level's own base network). Offset row: 3σ 3.78 mV against ±4 mV, met (signoff run, typical, 30 samples).
    * - R2
      - Input network: the HBT array and a wide termination leave S11 near −5 dB, and over 2.7 dB of loss from the pad to Q1's junction fails function_typical.
      - high

@@ -41,9 +41,9 @@ def needed(values, *names):
 CPU = re.compile(r"^\s*(Transient analysis time|Transient timepoints)\s*=\s*(\S+)", re.M)
 
 
-def cpu(folder):
+def cpu(text):
     """Seconds of transient analysis and per accepted or rejected timepoint, from the log's rusage."""
-    found = dict(CPU.findall((folder / "run.log").read_text(errors="replace")))
+    found = dict(CPU.findall(text))
     try:
         seconds, points = float(found["Transient analysis time"]), int(found["Transient timepoints"])
     except (KeyError, ValueError):
@@ -54,19 +54,26 @@ def cpu(folder):
 
 
 def run_log(folder):
+    """The checked log's text and the figures that it prints."""
     path = folder / "run.log"
     logcheck.check_file(path)
-    return measures(path.read_text(errors="replace"))
+    text = path.read_text(errors="replace")
+    return text, measures(text)
+
+
+def drifts(values, names):
+    """Drift of each level: the mean over the late half of its measured window less that over the early half."""
+    late = np.array(needed(values, *(f"late{name}" for name in names)))
+    return late - np.array(needed(values, *(f"early{name}" for name in names)))
 
 
 def detect(folder):
-    values = run_log(folder)
+    text, values = run_log(folder)
     stop, = needed(values, "stop_s")
     rawfile.read(folder / "detect.raw", stop=stop)
     outputs = np.array(needed(values, *(f"out{level}" for level in range(7))))
     emitters = np.array(needed(values, *(f"emit{level}" for level in range(7))))
-    drifts = np.array(needed(values, *(f"late{level}" for level in range(7)))) - np.array(
-        needed(values, *(f"early{level}" for level in range(7))))
+    drift = drifts(values, range(7))
 
     # the zero-rf level stands below every power in the rising check
     smallest = errors.check_rising([-200, *DETECT_DBM], outputs)
@@ -78,13 +85,13 @@ def detect(folder):
         "conform_db": abs(errors.worst(offsets)),
         "conform_m15_db": abs(errors.worst(offsets[1:])),
         "conform_signed_db": errors.worst(offsets),
-        "worst_drift_mv": 1e3 * float(np.max(np.abs(drifts))),
+        "worst_drift_mv": 1e3 * float(np.max(np.abs(drift))),
     }
     for power, error in zip(DETECT_DBM, offsets):
         figures[f"dev_{level_name(power)}_db"] = error
-    for power, drift in zip([None, *DETECT_DBM], drifts):
-        figures[f"drift_{level_name(power)}_mv"] = 1e3 * drift
-    return figures | cpu(folder)
+    for power, level_drift in zip([None, *DETECT_DBM], drift):
+        figures[f"drift_{level_name(power)}_mv"] = 1e3 * level_drift
+    return figures | cpu(text)
 
 
 def level_name(power):
@@ -94,18 +101,16 @@ def level_name(power):
 
 
 def flat(folder):
-    values = run_log(folder)
+    text, values = run_log(folder)
     stop, = needed(values, "stop_s")
     rawfile.read(folder / "flat.raw", stop=stop)
     readings = needed(values, *(f"out{frequency}" for frequency in FLAT_GHZ))
     inferred = law.read(LAW_FILE).dbm(np.array(readings))
     figures = {f"reading_{frequency}_dbm": power for frequency, power in zip(FLAT_GHZ, inferred)}
     figures["spread_db"] = float(np.max(inferred) - np.min(inferred))
-    lates = needed(values, *(f"late{frequency}" for frequency in FLAT_GHZ))
-    earlies = needed(values, *(f"early{frequency}" for frequency in FLAT_GHZ))
-    for frequency, late, early in zip(FLAT_GHZ, lates, earlies):
-        figures[f"drift_{frequency}_mv"] = 1e3 * (late - early)
-    return figures | cpu(folder)
+    for frequency, drift in zip(FLAT_GHZ, drifts(values, FLAT_GHZ)):
+        figures[f"drift_{frequency}_mv"] = 1e3 * drift
+    return figures | cpu(text)
 
 
 def match(folder):
@@ -116,7 +121,7 @@ def match(folder):
 
 
 def startup(folder, tolerance_v=1e-3, common_tolerance_v=10e-3, final_window_s=2e-6):
-    values = run_log(folder)
+    _, values = run_log(folder)
     stop, = needed(values, "stop_s")
     plot = rawfile.read_plot(folder / "startup.raw", "tran", stop=stop)
     time, supply = plot["time"], plot["v(vdd)"]

@@ -51,8 +51,8 @@ signoff/pending lists them, with every other item still open.
 | item | figure |
 |---|---|
 | offset at the emitters, 30 seeds | σ 1.25 mV, 3σ 3.74 mV |
-| rectifier alone, 30 seeds | σ 0.70 mV, 3σ 2.08 mV |
-| that offset, input-referred at −20 dBm | 3σ +2.06 dB |
+| rectifier alone, 30 seeds | σ 0.69 mV, 3σ 2.06 mV |
+| offset at the emitters, input-referred at −20 dBm | 3σ +2.06 dB |
 | responsivity at −10 dBm, −40 °C and 125 °C against 27 °C | +0.18 dB, −0.49 dB |
 | reading at −10 dBm, 72 and 82 GHz against 77 GHz | −0.13 dB, +0.13 dB |
 
