@@ -46,12 +46,14 @@ def check_text(text, allow=(), name="log"):
 
 
 def check_file(path, allow=()):
+    """Check the log at path, and return its text."""
     path = Path(path)
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
         raise LogError(f"{path}: {error.strerror}") from error
     check_text(text, allow, name=str(path))
+    return text
 
 
 def main(argv=None):

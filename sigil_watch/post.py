@@ -38,6 +38,11 @@ def needed(values, *names):
     return [values[name] for name in names]
 
 
+def series(values, prefix, names):
+    """The figures prefix+name for each name, as an array."""
+    return np.array(needed(values, *(f"{prefix}{name}" for name in names)))
+
+
 CPU = re.compile(r"^\s*(Transient analysis time|Transient timepoints)\s*=\s*(\S+)", re.M)
 
 
@@ -55,24 +60,21 @@ def cpu(text):
 
 def run_log(folder):
     """The checked log's text and the figures that it prints."""
-    path = folder / "run.log"
-    logcheck.check_file(path)
-    text = path.read_text(errors="replace")
+    text = logcheck.check_file(folder / "run.log")
     return text, measures(text)
 
 
 def drifts(values, names):
     """Drift of each level: the mean over the late half of its measured window less that over the early half."""
-    late = np.array(needed(values, *(f"late{name}" for name in names)))
-    return late - np.array(needed(values, *(f"early{name}" for name in names)))
+    return series(values, "late", names) - series(values, "early", names)
 
 
 def detect(folder):
     text, values = run_log(folder)
     stop, = needed(values, "stop_s")
     rawfile.read(folder / "detect.raw", stop=stop)
-    outputs = np.array(needed(values, *(f"out{level}" for level in range(7))))
-    emitters = np.array(needed(values, *(f"emit{level}" for level in range(7))))
+    outputs = series(values, "out", range(7))
+    emitters = series(values, "emit", range(7))
     drift = drifts(values, range(7))
 
     # the zero-rf level stands below every power in the rising check
@@ -104,8 +106,7 @@ def flat(folder):
     text, values = run_log(folder)
     stop, = needed(values, "stop_s")
     rawfile.read(folder / "flat.raw", stop=stop)
-    readings = needed(values, *(f"out{frequency}" for frequency in FLAT_GHZ))
-    inferred = law.read(LAW_FILE).dbm(np.array(readings))
+    inferred = law.read(LAW_FILE).dbm(series(values, "out", FLAT_GHZ))
     figures = {f"reading_{frequency}_dbm": power for frequency, power in zip(FLAT_GHZ, inferred)}
     figures["spread_db"] = float(np.max(inferred) - np.min(inferred))
     for frequency, drift in zip(FLAT_GHZ, drifts(values, FLAT_GHZ)):
