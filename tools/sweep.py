@@ -20,6 +20,8 @@ OFFSET = ROOT / "benches" / "offset.sp"
 RECTIFIER_OFFSET = ROOT / "benches" / "rectifier_offset.sp"
 LAW_DBM = list(range(-20, 6))
 SEEDS = range(1, 31)
+BUDGET_TEMPS = (-40, 27, 125)
+BUDGET_GHZ = (72, 77, 82)
 
 
 def level_run(name, pin, corner="typical", temp=None, freq=77e9):
@@ -57,8 +59,10 @@ def fit_law(jobs):
 
 def budget(jobs):
     fitted = law.read(ROOT / "design" / "law.txt")
-    tasks = {("temp", temp): (lambda temp=temp: level_run(f"budget_temp_{temp}", -10, temp=temp)) for temp in (-40, 27, 125)}
-    tasks |= {("freq", ghz): (lambda ghz=ghz: level_run(f"budget_freq_{ghz}", -10, freq=ghz * 1e9)) for ghz in (72, 77, 82)}
+    # the temperatures at 77 GHz and the frequencies at 27 C share the run at 27 C and 77 GHz
+    levels = sorted({(temp, 77) for temp in BUDGET_TEMPS} | {(27, ghz) for ghz in BUDGET_GHZ})
+    tasks = {("level", temp, ghz): (lambda temp=temp, ghz=ghz: level_run(f"budget_{temp}C_{ghz}GHz", -10, temp=temp,
+                                                                        freq=ghz * 1e9)) for temp, ghz in levels}
     tasks |= {("seed", seed): (lambda seed=seed: run(OFFSET, "typical", params=(), seed=seed,
                                                         folder=ROOT / "build" / "sweep" / f"offset_{seed}")[0]) for seed in SEEDS}
     tasks |= {("rectifier", seed): (lambda seed=seed: run(RECTIFIER_OFFSET, "typical", seed=seed,
@@ -74,11 +78,11 @@ def budget(jobs):
     print(f"offset at the emitters, 30 seeds       mean {mean:+.3f} mV, sigma {sigma:.3f} mV, 3 sigma {3 * sigma:.3f} mV")
     print(f"rectifier alone, 30 seeds              sigma {rectifier_sigma:.3f} mV, 3 sigma {3 * rectifier_sigma:.3f} mV")
     print(f"offset input-referred at -20 dBm       3 sigma {10 * math.log10(1 + 3e-3 * sigma * core_gain() / small):+.3f} dB")
-    for temp in (-40, 27, 125):
-        error = fitted.dbm(results[("temp", temp)]["out_level"]) + 10
+    for temp in BUDGET_TEMPS:
+        error = fitted.dbm(results[("level", temp, 77)]["out_level"]) + 10
         print(f"responsivity at -10 dBm, {temp:>4} C        {error:+.3f} dB")
-    readings = [fitted.dbm(results[("freq", ghz)]["out_level"]) for ghz in (72, 77, 82)]
-    for ghz, reading in zip((72, 77, 82), readings):
+    readings = [fitted.dbm(results[("level", 27, ghz)]["out_level"]) for ghz in BUDGET_GHZ]
+    for ghz, reading in zip(BUDGET_GHZ, readings):
         print(f"reading at -10 dBm, {ghz} GHz            {reading + 10:+.3f} dB")
     print(f"ripple over 72 to 82 GHz               {max(readings) - min(readings):.3f} dB")
     print("runs: benches/level.sp at typical (1.2 V), benches/offset.sp and benches/rectifier_offset.sp with the kit's mismatch sections, seeds 1 to 30")
