@@ -19,12 +19,15 @@ Xiso_p amp_p outp vss rppd w={core_isolation_w} l={core_isolation_l} ; 500 ohm, 
 Xiso_n amp_n outn vss rppd w={core_isolation_w} l={core_isolation_l} ; 500 ohm, zero near 250 MHz
 
 * inverting feedback
-Xr1_1 e1 x1 vss rppd w={core_r1_w} l={core_r1_l} ; 100 kohm
-Xr1_2 e2 x2 vss rppd w={core_r1_w} l={core_r1_l} ; 100 kohm
+* C1 across each R1 matches Cf across R2, so the gain from the emitters stays R2/R1 at every frequency and the loop alone sets the settling.
+Xr1_1 e1 x1 vss rppd w={core_r1_w} l={core_r1_l} ; 300 kohm
+Xr1_2 e2 x2 vss rppd w={core_r1_w} l={core_r1_l} ; 300 kohm
 Xr2_1 outn x1 vss rppd w={core_r2_w} l={core_r2_l} ; gain of one
 Xr2_2 outp x2 vss rppd w={core_r2_w} l={core_r2_l} ; gain of one
-Xcf_1 x1 outn cap_cmim w={core_cf_w} l={core_cf_l} ; sets the settling time
-Xcf_2 x2 outp cap_cmim w={core_cf_w} l={core_cf_l} ; sets the settling time
+Xc1_1 e1 x1 cap_cmim w={core_c1_w} l={core_c1_l} ; r1 c1 equals r2 cf
+Xc1_2 e2 x2 cap_cmim w={core_c1_w} l={core_c1_l} ; r1 c1 equals r2 cf
+Xcf_1 x1 outn cap_cmim w={core_cf_w} l={core_cf_l} ; flat feedback with c1
+Xcf_2 x2 outp cap_cmim w={core_cf_w} l={core_cf_l} ; flat feedback with c1
 
 * e2 balance
 * Both outputs feed e2 through r1 plus r2 each, so e2 takes three times the feedback current of e1 and both sinks lose the same fraction at zero RF.
