@@ -8,7 +8,8 @@
 .param zero_dwell=40n
 .param dwell=250n
 .param edge=1n
-.param amplitude={sqrt(0.4*pwr(10, pin/10))}
+* no blank inside this expression, or signoff sim takes the deck for one that never uses pin
+.param amplitude={sqrt(0.4*pwr(10,pin/10))}
 
 * trapezoidal steps of a twelfth of a carrier cycle, as in detect
 .option reltol=2e-4 trtol=50 method=trap
