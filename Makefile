@@ -6,9 +6,10 @@ TEMP ?=
 VDD ?=
 PIN ?= -10
 FREQ ?= 77e9
-JOBS ?= 6
+JOBS ?= 2
 
-corner_args = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
+# signoff sim at a locked corner; slow and fast stand for slow_cold and fast_hot
+corner_args = --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' --jobs '$(JOBS)'
 
 .PHONY: all venv tables size law sim s11 budget test signoff clean
 
@@ -30,16 +31,16 @@ size: venv
 	$(PY) tools/size.py --targets design/targets --tables build/tables --out design/sizes.spice
 
 law: venv
-	$(PY) tools/sweep.py law --jobs $(JOBS)
+	$(PY) tools/sweep.py law --jobs '$(JOBS)'
 
 sim: venv
-	$(PY) tools/sim.py benches/level.sp $(corner_args) --param pin=$(PIN) --param freq=$(FREQ)
+	$(PY) tools/sim.py level $(corner_args) --pin '$(PIN)' --freq '$(FREQ)'
 
 s11: venv
-	$(PY) tools/sim.py benches/s11.sp $(corner_args)
+	$(PY) tools/sim.py s11 $(corner_args)
 
 budget: venv
-	$(PY) tools/sweep.py budget --jobs $(JOBS)
+	$(PY) tools/sweep.py budget --jobs '$(JOBS)'
 
 test: venv
 	$(PY) -m pytest -q tests

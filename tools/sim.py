@@ -1,118 +1,124 @@
 #!/usr/bin/env python3
-"""Run one bench deck at one corner outside sign-off, for design work and the make targets that sweep."""
+"""make sim and make s11: one bench at one locked corner through signoff sim."""
 
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
-import tomllib
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CORNERS = {
-    "typical": {"mos": "tt", "passive": "typ", "vdd": 1.2, "temp": 27},
-    "slow": {"mos": "ss", "passive": "wcs", "vdd": 1.08, "temp": -40},
-    "fast": {"mos": "ff", "passive": "bcs", "vdd": 1.32, "temp": 125},
-}
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|failed!", re.I)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)")
+import numpy as np
+
+import runs
+from runs import ROOT, ArgumentError, RunError, SigilError
+from sigil_watch import MeasurementError, law, post, rawfile
+
+LAW_FILE = ROOT / "design" / "law.txt"
 
 
-class SimError(RuntimeError):
-    pass
+def level_figures(run):
+    """Outputs at zero rf and at the level, and the drift over the last fifth of the dwell, in volts."""
+    values = runs.figures(run)
+    zero, level = post.needed(values, "out_zero", "out_level")
+
+    # the window follows the deck's own dwell, which the run's deck holds
+    zero_dwell, dwell = run.value("zero_dwell"), run.value("dwell")
+    plot = rawfile.read_plot(run.folder / "level.raw", stop=zero_dwell + dwell)
+    time, output = plot["time"], plot["v(output)"]
+    start, middle, end = (zero_dwell + share * dwell for share in (0.8, 0.9, 1.0))
+    early = output[(time >= start) & (time < middle)]
+    late = output[(time >= middle) & (time <= end * (1 + 1e-9))]
+    if early.size < 2 or late.size < 2:
+        raise MeasurementError(f"{run.folder / 'level.raw'} holds too few points in the last fifth of the dwell")
+    return {"zero": zero, "level": level, "drift": float(np.mean(late) - np.mean(early)), "dwell": dwell}
 
 
-def signoff_options():
-    """The [spice] options that sign-off puts ahead of every deck, so that runs here match its runs."""
-    path = ROOT / "signoff" / "sigil_watch.toml"
-    try:
-        options = tomllib.loads(path.read_text())["spice"]["options"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise SimError(f"no [spice] options in {path}: {error}") from None
-    return options
+def folder_name(bench, corner, settings):
+    words = [bench, corner, f"{settings['vdd']:g}V", f"{settings['temp']:g}C"]
+    if "pin" in settings:
+        words += [f"{settings['pin']:g}dBm", f"{settings['freq'] / 1e9:g}GHz"]
+    return "_".join(words)
 
 
-def header(corner, temp, vdd, mismatch_seed=None):
-    models = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
-    settings = CORNERS[corner]
-    end = "_mismatch" if mismatch_seed else ""
-    sections = {"MOSlv": f"mos_{settings['mos']}{end}", "RES": f"res_{settings['passive']}{end}",
-                "CAP": f"cap_{settings['passive']}{end}", "HBT": f"hbt_{settings['passive']}{end}"}
-    lines = [f".lib {models}/corner{file}.lib {section}" for file, section in sections.items()]
-    lines += [f".option seed={mismatch_seed or 1} {signoff_options()}", f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n"
+def only_run(out, bench):
+    found = runs.runs(out, bench)
+    if len(found) != 1:
+        raise RunError(f"expected one run of {bench} in {out}, found {len(found)}")
+    return found[0]
 
 
-def absolute_includes(deck):
-    """The deck's body with its own .include paths made absolute, so it runs from any folder."""
+def level(corner, vdd, temp, pin, freq, cores):
+    fitted = law.read(LAW_FILE)
+    corner_vdd, corner_temp = runs.corners()[corner]
+    settings = {"vdd": corner_vdd if vdd is None else vdd, "temp": corner_temp if temp is None else temp,
+                "pin": pin, "freq": freq}
+    out = ROOT / "build" / "sim" / folder_name("level", corner, settings)
+    at = [("pin", [pin]), ("freq", [freq])] + [(name, [value]) for name, value in (("vdd", vdd), ("temp", temp))
+                                               if value is not None]
+    print(f"level at {corner} takes several minutes", flush=True)
+    runs.sim(["level"], out, corner, at, cores=cores)
 
-    def resolve(match):
-        path = Path(match[2])
-        return f"{match[1]}{path if path.is_absolute() else (deck.parent / path).resolve()}"
-
-    lines = deck.read_text().splitlines()
-    body = [re.sub(r"^(\.include\s+)(\S+)", resolve, line, flags=re.I) for line in lines[1:]]
-    return lines[0], [line for line in body if line.strip().lower() != ".end"]
-
-
-def run(deck, corner="typical", temp=None, vdd=None, params=(), folder=None, seed=None, timeout=3600):
-    """Run the deck; return (figures, folder). Raise SimError on any error line or a failed measure."""
-    deck = Path(deck).resolve()
-    if not deck.is_file():
-        raise SimError(f"no deck {deck}")
-    if corner not in CORNERS:
-        raise SimError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    temp = CORNERS[corner]["temp"] if temp is None else temp
-    vdd = CORNERS[corner]["vdd"] if vdd is None else vdd
-    folder = Path(folder or ROOT / "build" / "sim" / f"{deck.stem}_{corner}_{temp}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
-    title, body = absolute_includes(deck)
-    extra = [f".param {name}={value}" for name, value in params]
-    (folder / "deck.sp").write_text("\n".join([title, header(corner, temp, vdd, seed), *body, *extra, ".end", ""]))
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{deck.name} at {corner} ran past {timeout} s") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if done.returncode or errors:
-        raise SimError(f"{deck.name} at {corner}: {errors[:2] or ['exit code %d' % done.returncode]}; see {folder}/run.log")
-    figures = {match[1].lower(): float(match[2]) for match in map(FIGURE.match, log.splitlines()) if match}
-    return figures, folder
+    run = only_run(out, "level")
+    used_vdd, used_temp = runs.check_settings(run, corner, vdd, temp)
+    used_pin, used_freq = run.value("pin"), run.value("freq")
+    found = level_figures(run)
+    print(f"level at {corner}: vdd {used_vdd:g} V, {used_temp:g} C, {used_pin:g} dBm, {used_freq / 1e9:g} GHz (from the run's deck)")
+    print(f"  outp - outn, zero rf     {1e3 * found['zero']:.4f} mV")
+    print(f"  outp - outn, {used_pin:g} dBm   {1e3 * found['level']:.4f} mV")
+    print(f"  drift, last fifth        {1e3 * found['drift']:+.4f} mV (of the {1e9 * found['dwell']:g} ns dwell)")
+    print(f"  run folder               {run.folder.relative_to(ROOT)}")
+    reading = fitted.dbm(found["level"])
+    print(f"  reading                  {reading:.3f} dBm, {reading - used_pin:+.3f} dB from the applied {used_pin:g} dBm"
+          f" (law of {LAW_FILE.relative_to(ROOT)})")
 
 
-def parameter(text):
-    if "=" not in text:
-        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=VALUE")
-    name, value = text.split("=", 1)
-    return name.strip(), value.strip()
+def s11(corner, vdd, temp, cores):
+    corner_vdd, corner_temp = runs.corners()[corner]
+    settings = {"vdd": corner_vdd if vdd is None else vdd, "temp": corner_temp if temp is None else temp}
+    out = ROOT / "build" / "sim" / folder_name("s11", corner, settings)
+    at = [(name, [value]) for name, value in (("vdd", vdd), ("temp", temp)) if value is not None]
+    runs.sim(["s11"], out, corner, at, cores=cores)
+
+    run = only_run(out, "s11")
+    used_vdd, used_temp = runs.check_settings(run, corner, vdd, temp)
+    loss, = post.needed(runs.figures(run), "loss_db")
+    worst = post.match(run.folder)["worst_db"]
+    print(f"s11 at {corner}: vdd {used_vdd:g} V, {used_temp:g} C (from the run's deck)")
+    print(f"  worst S11, 72 to 82 GHz  {worst:.2f} dB")
+    print(f"  loss to Q1's junction    {loss:.2f} dB at 77 GHz")
+    print(f"  run folder               {run.folder.relative_to(ROOT)}")
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck")
-    parser.add_argument("--corner", default="typical", choices=list(CORNERS))
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--param", type=parameter, action="append", default=[], help="NAME=VALUE, after the deck's own")
-    parser.add_argument("--folder")
-    args = parser.parse_args()
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("sim: PDK_ROOT is not set")
+    parser.add_argument("bench", choices=["level", "s11"])
+    parser.add_argument("--corner", default="typical", help="typical, slow (slow_cold) or fast (fast_hot)")
+    parser.add_argument("--vdd", default="", help="supply in V; empty for the corner's")
+    parser.add_argument("--temp", default="", help="temperature in C; empty for the corner's")
+    parser.add_argument("--pin", default="-10", help="level in dBm")
+    parser.add_argument("--freq", default="77e9", help="carrier in Hz")
+    parser.add_argument("--jobs", default="2", help="cores for signoff sim")
+    args = parser.parse_args(argv)
+
+    # every argument is checked before anything runs
     try:
-        figures, folder = run(args.deck, args.corner, args.temp, args.vdd, args.param, args.folder)
-    except SimError as error:
-        sys.exit(f"sim: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"run folder: {folder}")
+        corner = runs.corner(args.corner)
+        vdd = runs.setting("VDD", args.vdd) if args.vdd.strip() else None
+        temp = runs.setting("TEMP", args.temp) if args.temp.strip() else None
+        pin = runs.setting("PIN", args.pin)
+        freq = runs.setting("FREQ", args.freq)
+        cores = runs.jobs(args.jobs)
+    except ArgumentError as error:
+        print(f"sim: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        if args.bench == "level":
+            level(corner, vdd, temp, pin, freq, cores)
+        else:
+            s11(corner, vdd, temp, cores)
+    except (RunError, SigilError, OSError) as error:
+        print(f"sim: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,0 +1,157 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import runs  # noqa: E402
+import sim  # noqa: E402
+import sweep  # noqa: E402
+
+BAD = [
+    ("--pin", "abc", "PIN", "-40 to +10 dBm"),
+    ("--pin", "-41", "PIN", "-40 to +10 dBm"),
+    ("--pin", "10.5", "PIN", "-40 to +10 dBm"),
+    ("--pin", "nan", "PIN", "-40 to +10 dBm"),
+    ("--freq", "77G", "FREQ", "60e9 to 95e9 Hz"),
+    ("--freq", "59.9e9", "FREQ", "60e9 to 95e9 Hz"),
+    ("--freq", "96e9", "FREQ", "60e9 to 95e9 Hz"),
+    ("--vdd", "1.6", "VDD", "0.9 to 1.5 V"),
+    ("--vdd", "0.8", "VDD", "0.9 to 1.5 V"),
+    ("--vdd", "1.2V", "VDD", "0.9 to 1.5 V"),
+    ("--temp", "151", "TEMP", "-55 to 150 C"),
+    ("--temp", "-56", "TEMP", "-55 to 150 C"),
+    ("--temp", "hot", "TEMP", "-55 to 150 C"),
+    ("--temp", "inf", "TEMP", "-55 to 150 C"),
+    ("--corner", "ss", "CORNER", "typical, slow, slow_cold, fast, fast_hot"),
+    ("--corner", "slow_hot", "CORNER", "typical, slow, slow_cold, fast, fast_hot"),
+    ("--corner", "Slow", "CORNER", "typical, slow, slow_cold, fast, fast_hot"),
+    ("--jobs", "0", "JOBS", "1 or more"),
+]
+
+
+@pytest.fixture
+def calls(monkeypatch, tmp_path):
+    """The signoff sim calls that sim.py makes, none of which runs; every folder goes under tmp_path."""
+    made = []
+
+    def record(benches, out, corner, at=(), samples=0, cores=2):
+        made.append({"benches": benches, "out": Path(out), "corner": corner, "at": dict(at), "cores": cores})
+        raise runs.RunError("stopped before the run")
+
+    monkeypatch.setattr(runs, "sim", record)
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    return made
+
+
+@pytest.mark.parametrize("option, value, name, allowed", BAD)
+@pytest.mark.parametrize("bench", ["level", "s11"])
+def test_bad_argument_fails_before_any_run(calls, tmp_path, capsys, bench, option, value, name, allowed):
+    assert sim.main([bench, option, value]) == 2
+    message = capsys.readouterr().err
+    assert name in message and allowed in message and repr(value) in message
+    assert calls == []
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("value", ["-40", "+10", "0"])
+def test_level_limits_are_inclusive(value):
+    assert runs.setting("PIN", value) == float(value)
+    assert runs.setting("FREQ", "60e9") == 60e9 and runs.setting("FREQ", "95e9") == 95e9
+    assert runs.setting("VDD", "0.9") == 0.9 and runs.setting("TEMP", "150") == 150
+
+
+def test_sweep_refuses_bad_jobs(capsys):
+    assert sweep.main(["law", "--jobs", "two"]) == 2
+    assert "JOBS" in capsys.readouterr().err
+
+
+def test_corner_names_are_the_locked_ones():
+    locked = [corner["name"] for corner in tomllib.loads(runs.LIMITS.read_text())["corner"]]
+    assert locked == ["typical", "slow_cold", "fast_hot"]
+    assert runs.corner_names() == {"typical": "typical", "slow": "slow_cold", "slow_cold": "slow_cold",
+                                   "fast": "fast_hot", "fast_hot": "fast_hot"}
+    assert runs.corners()["slow_cold"] == (1.08, -40.0)
+    assert runs.corners()["fast_hot"] == (1.32, 125.0)
+
+
+@pytest.mark.parametrize("given, locked", [("typical", "typical"), ("slow", "slow_cold"), ("slow_cold", "slow_cold"),
+                                           ("fast", "fast_hot"), ("fast_hot", "fast_hot")])
+def test_signoff_sim_gets_the_locked_corner(calls, given, locked):
+    assert sim.main(["s11", "--corner", given]) == 1
+    assert calls[0]["corner"] == locked and calls[0]["benches"] == ["s11"]
+    # the corner's own supply and temperature hold unless given
+    assert calls[0]["at"] == {}
+
+
+def test_level_settings_reach_signoff_sim_and_name_the_folder(calls):
+    sim.main(["level", "--corner", "slow", "--temp", "125", "--pin", "-20", "--jobs", "1"])
+    sim.main(["level", "--corner", "slow", "--temp", "125", "--pin", "-10", "--jobs", "1"])
+    sim.main(["level", "--corner", "fast", "--vdd", "1.08", "--freq", "82e9"])
+    first, second, third = calls
+    assert first["at"] == {"pin": [-20.0], "freq": [77e9], "temp": [125.0]} and first["cores"] == 1
+    assert third["at"] == {"pin": [-10.0], "freq": [82e9], "vdd": [1.08]}
+    assert first["out"].name == "level_slow_cold_1.08V_125C_-20dBm_77GHz"
+    assert second["out"].name == "level_slow_cold_1.08V_125C_-10dBm_77GHz"
+    assert third["out"].name == "level_fast_hot_1.08V_125C_-10dBm_82GHz"
+
+
+def test_run_deck_settings_take_the_last_definition(tmp_path):
+    shutil.copy(CASES / "run_deck.sp", tmp_path / "run.sp")
+    run = runs.read_deck(tmp_path)
+    assert run.value("vdd") == 1.08 and run.value("pin") == -20 and run.value("freq") == 82e9
+    assert math.isclose(run.value("dwell"), 250e-9) and run.temp == -40
+    assert run.seed == 7 and run.mismatch
+    assert runs.check_settings(run, "slow_cold") == (1.08, -40)
+    with pytest.raises(runs.RunError, match="vdd = 1.08 V, not the 1.2 V"):
+        runs.check_settings(run, "typical", temp=-40)
+    with pytest.raises(runs.RunError, match="-40 C, not the 125 C"):
+        runs.check_settings(run, "slow_cold", temp=125)
+    with pytest.raises(runs.RunError, match="no number for .param edge"):
+        run.value("edge")
+
+
+def test_missing_run_deck_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="run.sp"):
+        runs.read_deck(tmp_path)
+    with pytest.raises(runs.RunError, match="no run of level"):
+        runs.runs(tmp_path, "level")
+
+
+def test_law_and_budget_through_a_stub_simulator(tmp_path):
+    """signoff sim runs tests/cases/stub/ngspice in place of ngspice, which prints a known law."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on the path, so the sweeps cannot be run")
+    environment = dict(os.environ, PATH=f"{CASES / 'stub'}{os.pathsep}{os.environ['PATH']}")
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    law_file = tmp_path / "law.txt"
+
+    def sweep_run(*words):
+        done = subprocess.run([sys.executable, str(ROOT / "tools" / "sweep.py"), *words, "--law", str(law_file)],
+                              cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+        assert done.returncode == 0, done.stdout + done.stderr
+        return done.stdout
+
+    printed = sweep_run("law", "--out", str(tmp_path / "law"))
+    assert "--corner typical" in printed and "--at pin=-20,-19,-18" in printed and ",4,5 --at freq=7.7e+10" in printed
+    assert law_file.read_text().startswith("# generated by make law (tools/sweep.py law)")
+    fitted = sweep.law.read(law_file)
+    assert fitted.a == pytest.approx(0.023, rel=1e-6) and fitted.b == pytest.approx(338, rel=1e-6)
+
+    printed = sweep_run("budget", "--out", str(tmp_path / "budget"))
+    assert "offset rectifier_offset --corner typical --samples 30" in printed
+    assert "--at temp=-40,27,125" in printed and "--at freq=7.2e+10,8.2e+10" in printed
+    lines = {line[:39].strip(): line[39:].strip() for line in printed.splitlines()}
+    # the stub loses 0.2% a kelvin and 2% at 5 GHz from 77 GHz
+    assert lines["responsivity at -10 dBm,   27 C"] in ("+0.000 dB", "-0.000 dB")
+    assert lines["responsivity at -10 dBm,  125 C"].startswith("-")
+    assert lines["responsivity at -10 dBm,  -40 C"].startswith("+")
+    assert float(lines["ripple over 72 to 82 GHz"].split()[0]) > 0.05
