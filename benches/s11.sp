@@ -20,14 +20,21 @@ cloadn outn 0 1p
 .control
 set num_threads=1
 save rfin vport#branch xdut.b1 xdut.xcore.xrect.q1_emitter
-ac lin 41 62e9 92e9
+* half a gigahertz a step, so that 72, 77 and 82 ghz are points of the run
+ac lin 61 62e9 92e9
 write s11.raw v(rfin) i(vport)
 
 * loss from the available voltage to q1's junction
 let junction = mag(v(xdut.b1) - v(xdut.xcore.xrect.q1_emitter))
+meas ac junction_72 find junction at=72e9
 meas ac junction_77 find junction at=77e9
+meas ac junction_82 find junction at=82e9
+let loss_72_db = 20*log10(0.5/junction_72)
 let loss_db = 20*log10(0.5/junction_77)
+let loss_82_db = 20*log10(0.5/junction_82)
+echo "loss_72_db = $&loss_72_db"
 echo "loss_db = $&loss_db"
+echo "loss_82_db = $&loss_82_db"
 quit
 .endc
 .end

@@ -17,18 +17,25 @@ Xbase_2_bypass b2 vss cap_cmim w={top_base_2_bypass_w} l={top_base_2_bypass_l} ;
 * rf input
 xfeed rfin term vss pad_feed
 Xtermination term vss vss rsil w={top_termination_w} l={top_termination_l} ; 50 ohm, 4.5 um for 8 ma rms
-Xcoupling term coupled cap_cmim w={top_coupling_w} l={top_coupling_l} ; 0.6 pf, ten times the q1 array
+* The bottom plate (minus, metal5) faces the termination, where the stub absorbs its substrate capacitance.
+Xcoupling coupled_plate term cap_cmim w={top_coupling_w} l={top_coupling_l} ; 0.3 pf, 14.09 um square
 
 xbase vdd vss b1 b2 base_network
 
 xcore vdd vss iref b1 b2 outp outn core
 
 * estimated wire loads
+* cap_cmim has no plate inductance, so it is taken from the kit's cap_rfcmim formulas for the 14.09 um plate:
+* lplate 5.46 ph and two feed sections lfeed of 5.88 ph (2 um feed) give 17.2 ph, the 2.17 ph skin section included.
+* The loss is set at q of 12, near the 0.82 ohm that rmim and rskin of the same model give at 77 ghz.
+Lwire_coupling coupled_plate coupled_feed 17.2p
+Rwire_coupling coupled_feed coupled 0.7 ; q of 12 at 77 ghz
+
 * The base wiring of the q1 array (about 25 um) is an inductance in series with it, not only a load, and extraction will not find it.
 Lwire_base coupled wire_base 15p
 Rwire_base wire_base b1 0.6 ; q of 12 at 77 ghz
 Cwire_term term vss 10f ; rf routing
-Cwire_plate term vss 6f ; coupling bottom plate, 1% of its value
+Cwire_plate term vss 3f ; coupling bottom plate, 1% of its value
 Cwire_base b1 vss 4f ; array base wiring
 Cwire_outp outp vss 20f ; output routing to the monitor
 Cwire_outn outn vss 20f ; output routing to the monitor
