@@ -38,18 +38,20 @@ class Plot:
             ) from None
 
 
-def read(path, stop=None):
-    """Return every plot in the file; with stop, every transient must reach it."""
+def read(path, plots, stop=None):
+    """Return the plots of a file that must hold exactly plots of them; with stop, every transient must reach it."""
     path = Path(path)
     try:
         data = path.read_bytes()
     except OSError as error:
         raise RawfileError(f"{path}: {error.strerror}") from error
+    if not isinstance(plots, int) or isinstance(plots, bool) or plots < 1:
+        raise ValueError(f"plots must be a count of at least one, not {plots!r}")
     if not data:
         raise TruncatedRawfile(f"{path}: empty file")
 
     # header and data block of each plot
-    plots = []
+    found = []
     position = 0
     while position < len(data):
         header, position = _read_header(data, position, path)
@@ -57,17 +59,23 @@ def read(path, stop=None):
             plot, position = _read_binary(data, position, header, path)
         else:
             plot, position = _read_ascii(data, position, header, path)
-        plots.append(plot)
+        found.append(plot)
         position = _skip_blank(data, position)
 
+    # A file cut exactly after one plot is well formed, so only the count that the caller expects finds it.
+    if len(found) < plots:
+        raise TruncatedRawfile(f"{path}: holds {len(found)} plots of the {plots} expected, so it is cut short")
+    if len(found) > plots:
+        raise RawfileError(f"{path}: holds {len(found)} plots, more than the {plots} expected")
+
     if stop is not None:
-        check_stop(plots, stop, path)
-    return plots
+        check_stop(found, stop, path)
+    return found
 
 
-def read_plot(path, name=None, stop=None):
-    """Return the one plot whose name starts with name (any plot if the file has one)."""
-    plots = read(path)
+def read_plot(path, name=None, stop=None, plots=1):
+    """Return the one plot whose name starts with name (any plot if the file has one) from a file of plots plots."""
+    plots = read(path, plots)
     if name is not None:
         plots = [plot for plot in plots if plot.name.lower().startswith(name.lower())]
     if len(plots) != 1:

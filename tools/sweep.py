@@ -30,7 +30,7 @@ def level_run(name, pin, corner="typical", temp=None, freq=77e9):
     for key in ("out_level", "emit_level", "out_zero", "stop_s"):
         if key not in figures:
             raise SimError(f"{name}: the log has no {key}")
-    rawfile.read(folder / "level.raw", stop=figures["stop_s"])
+    rawfile.read(folder / "level.raw", 1, stop=figures["stop_s"])
     return figures
 
 
