@@ -19,6 +19,13 @@ cloadn outn 0 1p
 .meas tran total_uw param='(supply_ua + iref_ua)*vdd'
 .meas tran iref_headroom_v avg par('vdd - v(irefpin)') from=1u to=2u
 
+* operating point
+.meas tran vdd_v avg v(vdd) from=1u to=2u
+.meas tran common_v avg par('(v(outp) + v(outn))/2') from=1u to=2u
+.meas tran nsink_v avg v(xdut.xcore.nsink) from=1u to=2u
+.meas tran e1_v avg v(xdut.xcore.e1) from=1u to=2u
+.meas tran e2_v avg v(xdut.xcore.e2) from=1u to=2u
+
 .tran 2n 2u
 .control
 set num_threads=1

@@ -13,13 +13,13 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .meas tran stop_s find time at=40u
-.save v(vdd) v(outp) v(outn)
+.save v(vdd) v(outp) v(outn) v(xdut.xcore.nsink) v(xdut.xcore.e1) v(xdut.xcore.e2)
 .tran 5n 40u uic
 
 .control
 set num_threads=1
 run
-write startup.raw v(vdd) v(outp) v(outn)
+write startup.raw v(vdd) v(outp) v(outn) v(xdut.xcore.nsink) v(xdut.xcore.e1) v(xdut.xcore.e2)
 quit
 .endc
 .end

@@ -15,6 +15,24 @@ DETECT_DBM = [-20, -15, -10, -5, 0, 5]
 FLAT_GHZ = [72, 77, 82]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
+# intended operating point at zero rf
+# The output common mode is held to half of vdd by the core's reference divider. The cmfb leaves it
+# 62 mV high at fast_hot (signoff sim offset, --samples 0), so the window is wider than that.
+COMMON_WINDOW_V = 0.1
+# The sink gate is a weak-inversion diode at 0.625 uA a unit, 0.12 V at fast_hot and 0.31 V at slow_cold
+# (signoff sim offset, --samples 0). With the bias dead it still rests near 0.06 V on leakage at slow_cold.
+NSINK_MIN_V = 0.09
+NSINK_MAX_V = 0.6
+# below this the unit sinks leave saturation
+EMITTER_MIN_V = 0.1
+
+
+class Failed:
+    """A figure that could not be measured because the circuit failed, printed as failed."""
+
+    def __init__(self, reason):
+        self.reason = reason
+
 
 def measures(text):
     """The last value printed under each name; a failed measure is an error."""
@@ -64,6 +82,20 @@ def run_log(folder):
     return text, measures(text)
 
 
+def operating_point(supply, common, nsink, emitter_1, emitter_2):
+    """Raise unless the zero-rf operating point is the intended one."""
+    faults = []
+    if not abs(common - supply / 2) <= COMMON_WINDOW_V:
+        faults.append(f"output common mode {common:.4g} V is not within {COMMON_WINDOW_V:g} V of vdd/2 = {supply / 2:.4g} V")
+    if not NSINK_MIN_V <= nsink <= NSINK_MAX_V:
+        faults.append(f"sink gate nsink {nsink:.4g} V is outside {NSINK_MIN_V:g} to {NSINK_MAX_V:g} V")
+    for name, value in (("e1", emitter_1), ("e2", emitter_2)):
+        if not value >= EMITTER_MIN_V:
+            faults.append(f"emitter {name} {value:.4g} V is under {EMITTER_MIN_V:g} V, so its sinks are not saturated")
+    if faults:
+        raise MeasurementError("not the intended operating point: " + "; ".join(faults))
+
+
 def drifts(values, names):
     """Drift of each level: the mean over the late half of its measured window less that over the early half."""
     return series(values, "late", names) - series(values, "early", names)
@@ -72,7 +104,7 @@ def drifts(values, names):
 def detect(folder):
     text, values = run_log(folder)
     stop, = needed(values, "stop_s")
-    rawfile.read(folder / "detect.raw", stop=stop)
+    rawfile.read(folder / "detect.raw", 1, stop=stop)
     outputs = series(values, "out", range(7))
     emitters = series(values, "emit", range(7))
     drift = drifts(values, range(7))
@@ -105,7 +137,7 @@ def level_name(power):
 def flat(folder):
     text, values = run_log(folder)
     stop, = needed(values, "stop_s")
-    rawfile.read(folder / "flat.raw", stop=stop)
+    rawfile.read(folder / "flat.raw", 1, stop=stop)
     inferred = law.read(LAW_FILE).dbm(series(values, "out", FLAT_GHZ))
     figures = {f"reading_{frequency}_dbm": power for frequency, power in zip(FLAT_GHZ, inferred)}
     figures["spread_db"] = float(np.max(inferred) - np.min(inferred))
@@ -121,6 +153,30 @@ def match(folder):
     return {"worst_db": s11.worst(frequency, values_db)}
 
 
+def offset(folder):
+    _, values = run_log(folder)
+    operating_point(*needed(values, "vdd_v", "common_v", "nsink_v", "e1_v", "e2_v"))
+    step_mv, gain, vos_mv, emitters_mv = needed(values, "emit_step_mv", "gain", "vos_mv", "emitters_mv")
+    if not step_mv > 0:
+        raise MeasurementError(f"the probe current moved e1 - e2 by {step_mv:.4g} mV, so it did not reach the emitters")
+    if not gain > 0:
+        raise MeasurementError(f"gain from the emitters to the outputs is {gain:.4g}; the core is dead or its polarity swapped")
+    return {"vos_mv": vos_mv, "gain": gain, "emitters_mv": emitters_mv}
+
+
+def loops(folder):
+    _, values = run_log(folder)
+    names = ["pm_dm_deg", "fc_dm_mhz", "dc_dm_db", "pm_cm_deg", "fc_cm_mhz", "dc_cm_db"]
+    return dict(zip(names, needed(values, *names)))
+
+
+def power(folder):
+    _, values = run_log(folder)
+    operating_point(*needed(values, "vdd_v", "common_v", "nsink_v", "e1_v", "e2_v"))
+    names = ["supply_ua", "iref_ua", "total_uw", "iref_headroom_v"]
+    return dict(zip(names, needed(values, *names)))
+
+
 def startup(folder, tolerance_v=1e-3, common_tolerance_v=10e-3, final_window_s=2e-6):
     _, values = run_log(folder)
     stop, = needed(values, "stop_s")
@@ -131,21 +187,36 @@ def startup(folder, tolerance_v=1e-3, common_tolerance_v=10e-3, final_window_s=2
     final = time >= time[-1] - final_window_s
     if np.count_nonzero(final) < 10:
         raise MeasurementError("too few points in the final window to take the settled values")
+
     ramped = np.flatnonzero(supply >= 0.9 * np.mean(supply[final]))
     if ramped.size == 0:
         raise MeasurementError("vdd never reaches 90% of its final value")
+    figures = {"final_diff_mv": 1e3 * float(np.mean(difference[final])),
+               "final_common_v": float(np.mean(common[final]))}
+
+    # A core that never starts also holds still, so settling counts only into the intended operating point.
+    # Otherwise the figure is printed as failed, so that the row fails rather than losing its run.
+    try:
+        operating_point(
+            float(np.mean(supply[final])), figures["final_common_v"],
+            *(float(np.mean(plot[name][final])) for name in (
+                "v(xdut.xcore.nsink)", "v(xdut.xcore.e1)", "v(xdut.xcore.e2)")))
+    except MeasurementError as error:
+        return {"settle_us": Failed(str(error))} | figures
+
     outside = (np.abs(difference - np.mean(difference[final])) > tolerance_v) | (
         np.abs(common - np.mean(common[final])) > common_tolerance_v)
     last = np.flatnonzero(outside)
     settled = time[last[-1] + 1] if last.size and last[-1] + 1 < time.size else time[0]
     if last.size and settled >= time[-1] - final_window_s:
         raise MeasurementError("the outputs are still moving in the final window")
-    return {"settle_us": 1e6 * max(0.0, settled - time[ramped[0]]),
-            "final_diff_mv": 1e3 * float(np.mean(difference[final])),
-            "final_common_v": float(np.mean(common[final]))}
+    return {"settle_us": 1e6 * max(0.0, settled - time[ramped[0]])} | figures
 
 
-BENCHES = {"detect": detect, "flat": flat, "s11": match, "startup": startup}
+BENCHES = {
+    "detect": detect, "flat": flat, "s11": match, "offset": offset,
+    "loops": loops, "power": power, "startup": startup,
+}
 
 
 def main(argv=None):
@@ -163,7 +234,11 @@ def main(argv=None):
         print(f"post {arguments[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if isinstance(value, Failed):
+            print(f"post {arguments[0]}: {name} failed: {value.reason}", file=sys.stderr)
+            print(f"{name} = failed")
+        else:
+            print(f"{name} = {value:.6g}")
     return 0
 
 
