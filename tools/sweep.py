@@ -86,6 +86,7 @@ def budget(cores, law_file, out):
 
     offsets = mismatch_figures(out / "offset", "offset", "vos_mv")
     rectifier = mismatch_figures(out / "offset", "rectifier_offset", "emitters_mv")
+    gain = float(np.mean(mismatch_figures(out / "offset", "offset", "gain")))
     mean, sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
     rectifier_sigma = float(np.std(rectifier, ddof=1))
     small = float(fitted.volts(-20) - fitted.c)
@@ -93,7 +94,8 @@ def budget(cores, law_file, out):
     print("item                                   figure")
     print(f"offset at the emitters, 30 seeds       mean {mean:+.3f} mV, sigma {sigma:.3f} mV, 3 sigma {3 * sigma:.3f} mV")
     print(f"rectifier alone, 30 seeds              sigma {rectifier_sigma:.3f} mV, 3 sigma {3 * rectifier_sigma:.3f} mV")
-    print(f"offset input-referred at -20 dBm       3 sigma {10 * math.log10(1 + 3e-3 * sigma * core_gain() / small):+.3f} dB")
+    print(f"offset input-referred at -20 dBm       3 sigma {10 * math.log10(1 + 3e-3 * sigma * gain / small):+.3f} dB")
+    print(f"gain from the emitters, 30 seeds       mean {gain:.4f}")
     for temp in BUDGET_TEMPS:
         error = fitted.dbm(by_temp[(float(temp), 77.0, -10.0)]["level"]) + 10
         print(f"responsivity at -10 dBm, {temp:>4} C        {error:+.3f} dB")
@@ -103,19 +105,6 @@ def budget(cores, law_file, out):
     print(f"ripple over 72 to 82 GHz               {max(readings) - min(readings):.3f} dB")
     print(f"runs: signoff sim at typical (1.2 V) of level at -10 dBm, and of offset and rectifier_offset with the kit's "
           f"mismatch sections, seeds 1 to 30; folders under {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
-
-
-def core_gain():
-    """R2/R1 of the core, from the nominal values that make size records."""
-    values = {}
-    for line in (ROOT / "design" / "sizes.spice").read_text().splitlines():
-        for word in line.split()[1:] if line.startswith(".param") else []:
-            name, _, value = word.partition("=")
-            values[name] = value
-    try:
-        return float(values["core_r2_r"]) / float(values["core_r1_r"])
-    except (KeyError, ValueError):
-        raise RunError("design/sizes.spice gives no core_r1_r and core_r2_r") from None
 
 
 def main(argv=None):
