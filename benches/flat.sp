@@ -3,7 +3,9 @@
 .include ../design/sigil_watch.sp
 
 .param vdd=1.2
-.param dwell=160n
+* The first carrier settles from zero RF; the later ones are steps of a few percent and need less.
+.param first=100n
+.param dwell=50n
 .param edge=1n
 .param amplitude={sqrt(0.4*pwr(10, -10/10))}
 
@@ -15,9 +17,9 @@ vref supply 0 {vdd}
 xref supply iref reference_source
 
 * one carrier at a time, handed over with real edges so the total envelope stays at -10 dbm
-venv72 env72 0 pwl(0 0 {edge} {amplitude} {2*dwell} {amplitude} {2*dwell+edge} 0)
-venv77 env77 0 pwl(0 0 {2*dwell} 0 {2*dwell+edge} {amplitude} {3*dwell} {amplitude} {3*dwell+edge} 0)
-venv82 env82 0 pwl(0 0 {3*dwell} 0 {3*dwell+edge} {amplitude})
+venv72 env72 0 pwl(0 0 {edge} {amplitude} {first} {amplitude} {first+edge} 0)
+venv77 env77 0 pwl(0 0 {first} 0 {first+edge} {amplitude} {first+dwell} {amplitude} {first+dwell+edge} 0)
+venv82 env82 0 pwl(0 0 {first+dwell} 0 {first+dwell+edge} {amplitude})
 vcarrier72 carrier72 0 sin(0 1 72e9)
 vcarrier77 carrier77 0 sin(0 1 77e9)
 vcarrier82 carrier82 0 sin(0 1 82e9)
@@ -29,20 +31,20 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 boutput output 0 v = v(outp) - v(outn)
 
-* the first carrier settles from zero rf, so it dwells twice as long
-.meas tran out72 avg v(output) from={1.8*dwell} to={2*dwell}
-.meas tran out77 avg v(output) from={2.8*dwell} to={3*dwell}
-.meas tran out82 avg v(output) from={3.8*dwell} to={4*dwell}
-.meas tran early72 avg v(output) from={1.8*dwell} to={1.9*dwell}
-.meas tran late72 avg v(output) from={1.9*dwell} to={2*dwell}
-.meas tran early77 avg v(output) from={2.8*dwell} to={2.9*dwell}
-.meas tran late77 avg v(output) from={2.9*dwell} to={3*dwell}
-.meas tran early82 avg v(output) from={3.8*dwell} to={3.9*dwell}
-.meas tran late82 avg v(output) from={3.9*dwell} to={4*dwell}
+* each carrier over the last fifth of its dwell, and its two halves for the drift
+.meas tran out72 avg v(output) from={0.8*first} to={first}
+.meas tran out77 avg v(output) from={first+0.8*dwell} to={first+dwell}
+.meas tran out82 avg v(output) from={first+1.8*dwell} to={first+2*dwell}
+.meas tran early72 avg v(output) from={0.8*first} to={0.9*first}
+.meas tran late72 avg v(output) from={0.9*first} to={first}
+.meas tran early77 avg v(output) from={first+0.8*dwell} to={first+0.9*dwell}
+.meas tran late77 avg v(output) from={first+0.9*dwell} to={first+dwell}
+.meas tran early82 avg v(output) from={first+1.8*dwell} to={first+1.9*dwell}
+.meas tran late82 avg v(output) from={first+1.9*dwell} to={first+2*dwell}
 
-.meas tran stop_s param='4*dwell'
+.meas tran stop_s param='first+2*dwell'
 .save v(outp) v(outn) v(output)
-.tran 1n {4*dwell} 0 {1/(12*82e9)}
+.tran 1n {first+2*dwell} 0 {1/(12*82e9)}
 
 .control
 set num_threads=1

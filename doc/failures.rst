@@ -78,3 +78,45 @@ Two-node voltages in measures
 
 `.meas` on v(outp,outn) or on v(xdut.xcore.e1,xdut.xcore.e2) stopped the run with "no such vector".
 The benches now form each difference with a behavioural source (output, emitters) and measure that node.
+
+Loop gain of the gain stage under 30 dB
+---------------------------------------
+
+The differential loop gain was 21.6 to 23.2 dB over the three corners, and the gain from the emitters to the outputs was 0.89 to 0.91 where R2/R1 is 1 (`signoff sim signoff/sigil_watch.toml loops offset`, typical, slow_cold and fast_hot, before the change).
+Each ota output drove R2 and R1 in series, a balance branch and a 500 kΩ sense resistor, about 70 kΩ in all, so the ota's gain was its gm times that load.
+Weak-inversion gm falls as 1/T, so the gain fell by 3% from slow_cold to fast_hot, about 0.3 dB input-referred.
+The feedback network is now three times higher in impedance (R1 and R2 of 300 kΩ, so each balance branch is 600 kΩ), the sense resistors are 1.5 MΩ, and the input pair runs at 20 µA with twice the area.
+The pair's extra 5 µA comes from the folded branches, which now carry 7.5 µA each, so the supply current fell by 5 µA.
+
+Slow and ringing settling with Cf alone
+---------------------------------------
+
+With the higher-impedance network and Cf of 0.1 to 0.2 pF across R2, a 2 µA step into e1 overshot by 6 to 15% and took 250 to 300 ns to come within 1% of its final value, against 129 ns before.
+These figures come from a current-step deck run at the three corners while the stage was designed; the deck was not kept.
+The closed-loop pole sat at R2·Cf, and the feedback factor at high frequency was Cf/(Cf + Cin), under 0.15 with the larger input pair, so the loop crossed near 5 MHz with little margin.
+A cap_cmim C1 of 1 pF now bridges each R1, equal to Cf across the equal R2.
+The gain from the emitters is then R2/R1 at every frequency, the feedback factor stays near 0.4, and the loop crosses at 8.6 to 12.6 MHz with 87° of margin (signoff sim loops, three corners).
+The same step now comes within 1% in 70 to 90 ns.
+
+Offset row missed once referred through the real gain
+-----------------------------------------------------
+
+The offset bench divided the output offset by R2/R1, but the gain from the emitters to the outputs was 0.90, so the row read 4.20 mV against ±4 mV over 30 samples (`signoff sim signoff/sigil_watch.toml offset`, typical, with the first gain stage).
+The bench now measures the gain in place in every sample, from a second operating point with 0.4 µA into e1, and divides by it.
+The larger input pair and its higher gm bring σ from 1.27 to 1.00 mV over 100 samples (same command, before and after the resize).
+
+S11 lost with the coupling capacitor's inductance
+-------------------------------------------------
+
+With the 20 pH of plate and feed inductance that the kit's RF MIM formulas give for the 0.6 pF coupling capacitor, S11 was −8.1, −6.5 and −10.6 dB at typical, slow_cold and fast_hot (`signoff sim signoff/sigil_watch.toml s11`, three corners, old feed line).
+The Q1 branch had moved towards its series resonance with the plate and wiring inductance, near 95 GHz, which nearly doubled its capacitance as seen at the termination.
+Retuning only the line and stub reached −9.7 dB at best, and only with a 25 to 35 Ω line.
+The coupling capacitor is now 0.3 pF (17 pH, resonance near 103 GHz), the feed line 44 Ω and 210 µm, and the stub 49 pH.
+The lower line impedance also holds the junction voltage steadier against rsil's 34 to 74.5 Ω spread.
+
+Level bench not reachable from signoff sim
+------------------------------------------
+
+`signoff sim ... level --at pin=-20` was refused with "the deck of bench level never uses {pin}".
+The sign-off's check for a parameter's use stopped reading the expression at the blank in `pwr(10, pin/10)`.
+The expression is now written without the blank.

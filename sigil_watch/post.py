@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 # intended operating point at zero rf
 # The output common mode is held to half of vdd by the core's reference divider. The cmfb leaves it
-# 62 mV high at fast_hot (signoff sim offset, --samples 0), so the window is wider than that.
+# 38 mV high at fast_hot (signoff sim offset, --samples 0), so the window leaves room above that.
 COMMON_WINDOW_V = 0.1
 # The sink gate is a weak-inversion diode at 0.625 uA a unit, 0.12 V at fast_hot and 0.31 V at slow_cold
 # (signoff sim offset, --samples 0). With the bias dead it still rests near 0.06 V on leakage at slow_cold.
