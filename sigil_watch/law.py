@@ -112,7 +112,7 @@ def initial_guess(dbm_in, volts):
 
 
 def fit(dbm_in, volts):
-    """Fit A, b and c by least squares on volts; returns (law, rms residual in volts)."""
+    """Fit A, b and c by least squares on the relative error; returns (law, rms residual in volts)."""
     dbm_in = np.asarray(dbm_in, dtype=float)
     volts = np.asarray(volts, dtype=float)
     if dbm_in.shape != volts.shape or dbm_in.ndim != 1:
@@ -125,9 +125,15 @@ def fit(dbm_in, volts):
     root = np.sqrt(watts(dbm_in))
     start = initial_guess(dbm_in, volts)
 
+    # Each residual is taken relative to its reading, so that every level weighs alike in input-referred dB
+    # and the small readings at the bottom of the range are not lost against the large ones.
+    scale = np.abs(volts)
+    if not np.all(scale > 0):
+        raise LawError("the sweep holds a reading of zero, which cannot be weighed by its size")
+
     def residual(constants):
         a, b, c = constants
-        return a * log_i0(b * root) + c - volts
+        return (a * log_i0(b * root) + c - volts) / scale
 
     # b is bounded positive because ln I0 is even in b, so a swapped polarity can only show in A
     solution = least_squares(
@@ -145,7 +151,7 @@ def fit(dbm_in, volts):
     a, b, c = solution.x
     if a <= 0:
         raise LawError(f"law fit gives a negative gain A = {a:.6g} V; the output polarity is swapped")
-    rms = float(np.sqrt(np.mean(solution.fun**2)))
+    rms = float(np.sqrt(np.mean((solution.fun * scale) ** 2)))
     return Law(float(a), float(b), float(c)), rms
 
 

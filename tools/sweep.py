@@ -45,7 +45,7 @@ def fit_law(cores, law_file, out):
     powers = np.array(LAW_DBM, dtype=float)
     volts = np.array([found[(pin, 77e9)]["level"] for pin in powers])
     sweep = out / "sweep.csv"
-    sweep.write_text("dbm,volts\n" + "".join(f"{pin:g},{value!r}\n" for pin, value in zip(powers, volts)))
+    sweep.write_text("dbm,volts\n" + "".join(f"{pin:g},{float(value)!r}\n" for pin, value in zip(powers, volts)))
 
     errors.check_rising(powers, volts)
     fitted, residual = law.fit(powers, volts)
