@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading the specification, the plan and the kit's model files and by hand calculation.
-A second review of the plan added S1 to S3.
+A second review of the plan added S1 to S3, and a review of the first whole circuit added T1 to T7.
 Each finding is listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
 Figures name the run that made them.
 
@@ -21,49 +21,49 @@ Figures name the run that made them.
      - high
      - Q1 is 16 and Q2 48 separately instanced Nx=1 units at 0.625 µA each, with unit sinks in the same ratio.
      - rectifier_offset bench over seeds 1 to 30 before the ota was sized; offset row (30 samples).
-     - Rectifier alone: σ 0.687 mV, 3σ 2.06 mV (`make budget`, rectifier_offset at typical, on the top level's own base network). Offset row: 3σ 3.78 mV against ±4 mV, met (signoff run, typical, 30 samples).
+     - Rectifier alone: σ 0.687 mV, 3σ 2.06 mV (`make budget` on a11c22f, rectifier_offset at typical). Offset row: 3σ 3.06 mV over 30 samples and 3.04 mV over 100, against ±4 mV, met (.ci/run on a clean clone of a11c22f).
    * - R2
      - Input network: the HBT array and a wide termination leave S11 near −5 dB, and over 2.7 dB of loss from the pad to Q1's junction fails function_typical.
      - high
-     - A shunt stub of 46 pH at the termination node and a fixed 70 Ω, 150 µm feed line in pad_feed.sp, every element at Q 15.
+     - A shunt stub of 49 pH at the termination node and a fixed 44 Ω, 210 µm feed line in pad_feed.sp, every element at Q 15.
      - s11 row at every corner; loss_db printed by the s11 bench and held by the pad_loss row; function_typical.
-     - Met. S11 −19.5, −15.3 and −15.4 dB and loss 0.88, 1.49 and 0.46 dB at typical, slow_cold and fast_hot; function_typical 6.82 mV (signoff run).
+     - Met. S11 −12.19, −10.65 and −10.44 dB and loss −0.02, 1.27 and −0.99 dB at typical, slow_cold and fast_hot; function_typical 8.40 mV (.ci/run on a clean clone of a11c22f).
    * - R3
      - Transient length: the closed-loop pole and a 77 GHz carrier make detect far longer than its budget.
      - high
-     - R1 of 100 kΩ, filters at 0.7 and 2.1 pF, Cf reduced to 0.3 pF so that each level settles within 1% in about 130 ns, dwell of 160 ns a level, integration at 12 points a carrier cycle.
+     - Filters at 0.7 and 2.1 pF, C1 across R1 equal to Cf across R2 so that the loop alone sets the settling, a dwell of 80 ns a level in detect and of 100 plus 50 ns a carrier in flat, integration at 12 points a carrier cycle.
      - detect prints each level's drift over the last fifth of its dwell and the seconds per timepoint; CI's total time.
-     - Measured, over the plan's budget. 2.2 to 2.5 ms a timepoint; detect 34 to 37 min a corner against 10, flat 24 to 26 min against 6, and 38 min for the whole CI run (.ci/run on a clean clone, all corners). The worst drift over a last fifth is 1.57 mV at +5 dBm at slow_cold, 0.4% of the reading. Both budgets are listed in signoff/pending.
+     - Measured, over the plan's budget. 2.0 to 2.2 ms a timepoint; detect 15 to 17 min a corner against 10, flat 6.3 to 7.5 min against 6, and 18 min for the whole CI run (.ci/run on a clean clone of a11c22f). The worst drift over a last fifth is 2.32 mV at fast_hot, 0.5% of the reading. Both budgets are listed in signoff/pending.
    * - R4
      - Conformance at the rsil crossings (rsil bcs at −40 °C, wcs at 125 °C) reaches −1.6 and +1.3 dB at +5 dBm from the termination alone.
      - medium
      - None in this circuit: the termination stays rsil as the specification names it, and every other term is held within ±0.4 dB.
-     - detect at the two crossings.
-     - Not run yet, and listed in signoff/pending.
+     - The locked corners are now the rsil crossings (see T3), so every row meets them; the short benches at four further crossings of supply and temperature.
+     - Met. Conformance 1.152 dB at slow_cold and 0.496 dB at fast_hot (.ci/run on a clean clone of a11c22f). The short benches met every row at fast_hot with 1.08 V, slow_cold with 1.32 V, slow_cold at 125 °C and fast_hot at −40 °C (`signoff sim signoff/sigil_watch.toml s11 loops offset power startup --corner fast_hot --at vdd=1.08` and the like). The passives against the transistors and detect at those crossings were not run, and signoff/pending lists them.
    * - R5
      - Common-mode loop with two low poles, from the rhigh sensing and the large fold sinks.
      - medium
      - cap_cmim across each rhigh, and an error amplifier that steers a separate share of the fold current through small devices while the large sinks sit on a bias gate.
      - pm_cm row at every corner.
-     - Met. pm_cm 77.0°, 72.1° and 87.3° at typical, slow_cold and fast_hot (signoff run).
+     - Met. pm_cm 75.2°, 74.9° and 75.6° at typical, slow_cold and fast_hot (.ci/run on a clean clone of a11c22f).
    * - R6
      - Error paths that pass silently: an operating point that fell back to a transient, and a rawfile cut short or ending before its stop time.
      - medium
      - Every post script checks the log, and the rawfile reader requires the stop time.
-     - pytest: test_transient_op_fallback_fails, test_timestep_too_small_fails, test_truncated_file_fails, test_aborted_run_is_short.
+     - pytest: test_transient_op_fallback_fails, test_timestep_too_small_fails, test_truncated_file_fails, test_aborted_run_is_short, and the cases of T5.
      - Passing (`make test`).
    * - R7
      - The ota's offset is doubled at the emitters by the noise gain of 2.
      - medium
-     - Input pair sized for 0.25 mV σ at its own input.
+     - Input pair of about 215 µm² a side at 20 µA, and folded branches of 7.5 µA so that the fold sinks and top sources weigh less against the pair's gm.
      - offset row.
-     - Open. The gain stage adds about 1.0 mV σ at the emitters against the 0.57 mV that the budget allows it, so σ is 1.25 mV against 1.1 mV; the offset row still holds at 3.78 mV (signoff run, typical, 30 samples). Listed in signoff/pending.
+     - Met. σ at the emitters is 1.02 mV over 30 samples and 1.00 mV over 100, against the plan's 1.1 mV, with the rectifier alone at 0.69 mV (`make budget` and the offset_100 row (.ci/run on a clean clone of a11c22f)).
    * - R8
      - Output polarity: read literally, the plan gave a falling output.
      - low
      - outp − outn = (R2/R1)·(V(e1) − V(e2)), with outn the output whose R2 returns to the node fed by e1.
      - function row; pytest test_swapped_polarity_is_caught and test_swapped_polarity_fails_the_fit.
-     - Met. The smallest step is 5.08 mV at fast_hot (signoff run); the pytest cases pass.
+     - Met. The smallest step is 7.69 mV at slow_cold (.ci/run on a clean clone of a11c22f); the pytest cases pass.
    * - R9
      - The law with G, n and VT has a singular Jacobian.
      - low
@@ -73,18 +73,60 @@ Figures name the run that made them.
    * - S1
      - No simulation held the series inductance of the RF wiring to Q1's array, which alone can raise the junction voltage by about 2 dB and detune the match.
      - high
-     - Estimated wiring of 15 pH in the base and 10 pH in the emitter path, each at Q 12, is part of the top level and the rectifier, so every RF bench has it; the stub was sized with it in place. The values are to be replaced from the layout.
+     - Estimated wiring of 15 pH in the base and 10 pH in the emitter path, each at Q 12, and the coupling capacitor's own 17.2 pH (see T2), is part of the top level and the rectifier, so every RF bench has it; the stub was sized with it in place. The values are to be replaced from the layout.
      - s11 row and pad_loss row at every corner, detect and flat.
-     - Fixed with estimates. S11 and pad loss are met at every corner with the wiring in place (signoff run); the values await the layout.
+     - Fixed with estimates. S11 and pad loss are met at every corner with the wiring in place (.ci/run on a clean clone of a11c22f); the values await the layout.
    * - S2
      - Equal feedback resistors draw the same current from emitters with 10 and 30 µA sinks, an offset of about 1.9 mV that moves with the corner.
      - medium
      - Two balance branches of R1 plus R2 from e2, one to each output, so both emitters lose the same fraction of their sink current.
      - offset_nominal row (±1 mV without mismatch, every corner); the planted fault tests/faults/balance_on_e1.patch must fail it.
-     - Fixed. offset_nominal is −0.004, −0.003 and −0.005 mV at typical, slow_cold and fast_hot; the planted fault moves it to +5.9 mV (offset bench, typical), and the fault check passes (signoff run).
+     - Fixed. offset_nominal is −0.004, −0.003 and −0.007 mV at typical, slow_cold and fast_hot, and the fault check passes (.ci/run on a clean clone of a11c22f).
    * - S3
      - The iref pin had no voltage limit, and an ideal bench source delivers 10 µA at any pin voltage, where a chip's PMOS reference would leave saturation.
      - medium
      - The pin is limited to vdd − 0.3 V at every corner (stated with the ports in the README), and every bench feeds it from a PMOS mirror on vdd with a 10 MΩ source resistance.
      - iref_headroom row at every corner, from the power bench.
-     - Fixed. vdd − V(iref) is 0.88, 0.71 and 1.06 V at typical, slow_cold and fast_hot (signoff run).
+     - Fixed. vdd − V(iref) is 0.88, 0.71 and 1.06 V at typical, slow_cold and fast_hot (.ci/run on a clean clone of a11c22f).
+   * - T1
+     - The offset bench divided by R2/R1, but the gain from the emitters to the outputs was 0.90, so the offset row read 4.20 mV over 30 samples.
+     - high
+     - The bench measures the gain in every sample from a second operating point with 0.4 µA into e1, and divides by it. The input pair and the folded branches were resized (see R7).
+     - offset row (30 samples) and the project's offset_100 row (100 samples), both at typical.
+     - Met. 3σ 3.06 mV over 30 samples and 3.04 mV over 100; gain 0.974, 0.976 and 0.971 at typical, slow_cold and fast_hot (.ci/run on a clean clone of a11c22f).
+   * - T2
+     - The coupling capacitor's plate and feed inductance (about 20 pH) and the drawn array's wiring were in no bench, and S11 failed with them.
+     - high
+     - The coupling capacitor stays cap_cmim at 0.3 pF, with its 17.2 pH and 0.7 Ω from the kit's RF MIM formulas as a wire load; the feed line and stub were retuned with it in place. The drawn inductances wait for the layout.
+     - s11 and pad_loss rows at every corner with the estimates in place.
+     - Met with the estimates. S11 −12.19, −10.65 and −10.44 dB, pad_loss −0.02, 1.27 and −0.99 dB (.ci/run on a clean clone of a11c22f). The values from the drawn core are open with the layout (sigil_core in signoff/pending).
+   * - T3
+     - The locked corners paired the resistor skew with the temperature so that rsil stayed near 50 Ω, and the pad loss failed at the real cold extreme.
+     - high
+     - The locked corners now pair res bcs with slow_cold and res wcs with fast_hot, and the input network was retuned for them.
+     - every row at the new corners.
+     - Met, with the stretch rows conformance_stretch (1.152 dB at slow_cold) and s11_stretch (−10.65 and −10.44 dB) missed and listed (.ci/run on a clean clone of a11c22f).
+   * - T4
+     - The ota's gain was gm times a load of about 70 kΩ, so the loop gain was 19 to 23 dB and the closed-loop gain fell with temperature.
+     - medium
+     - R1 and R2 of 300 kΩ, sense resistors of 1.5 MΩ, the input pair at 20 µA, and C1 across R1 equal to Cf across R2.
+     - dc_dm_db printed by the loops bench and the gain printed by the offset bench, at every corner; conformance.
+     - Fixed. Loop gain 34.5, 35.2 and 33.4 dB and gain 0.974, 0.976 and 0.971 at typical, slow_cold and fast_hot (.ci/run on a clean clone of a11c22f).
+   * - T5
+     - Checks that could not fail: a dead core met the startup row, offset, loops and power had no log check, the s11 worst-case test passed with a wrong worst(), and a rawfile cut at a plot boundary read as whole.
+     - medium
+     - Posts for offset, loops and power run the log check; offset, power and startup require the intended operating point (output common mode within 0.1 V of vdd/2, sink gate 0.09 to 0.6 V, both emitters above 0.1 V); startup prints its figure as failed otherwise; the rawfile reader is told how many plots a file holds.
+     - The planted fault tests/faults/startup_dead_bias.patch, caught by the startup row; pytest cases in test_post.py, test_s11.py and test_rawfile.py.
+     - Fixed. Both faults are caught and 161 pytest cases pass (.ci/run on a clean clone of a11c22f).
+   * - T6
+     - detect and flat took three times their CPU budget, because each level dwelt 160 ns for a closed-loop time constant near 25 ns.
+     - medium
+     - A dwell of 20 ns at zero RF and 80 ns a level in detect, and of 100 ns on the first carrier and 50 ns on each later one in flat.
+     - CI's time; each cut against a run of the same circuit at typical with the old dwells (`signoff sim signoff/sigil_watch.toml detect --corner typical --at zero_dwell=40n --at dwell=160n`, and flat with first=320n and dwell=160n).
+     - Over the plan's budget and listed in signoff/pending. detect 15 to 17 min a corner, flat 6.3 to 7.5 min, CI 18 min (.ci/run on a clean clone of a11c22f). The cuts read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat at typical.
+   * - T7
+     - tools/sim.py ran every corner at 1.2 V with a corner table of its own, printed no reading, and passed bad arguments to ngspice.
+     - low
+     - The make targets run their benches through `signoff sim` at the locked corners, check CORNER, PIN, FREQ, VDD and TEMP first, print the reading against the law, and keep each run's folder.
+     - pytest test_tools.py; `make s11` at each corner.
+     - Fixed. `make s11` printed a supply of 1.2, 1.08 and 1.32 V at typical, slow_cold and fast_hot (run on the circuit before the input network was retuned).

@@ -120,3 +120,10 @@ Level bench not reachable from signoff sim
 `signoff sim ... level --at pin=-20` was refused with "the deck of bench level never uses {pin}".
 The sign-off's check for a parameter's use stopped reading the expression at the blank in `pwr(10, pin/10)`.
 The expression is now written without the blank.
+
+Law fit off at the bottom of the range
+--------------------------------------
+
+Refitted on the new circuit, the law missed the level at −20 dBm by −0.29 dB, with an rms residual of 0.37 mV (`make law`, typical).
+The fit minimised the error in volts, so the readings of a few millivolts at the bottom of the range weighed almost nothing against the hundreds at the top.
+The fit now minimises the error relative to each reading, which weighs every level alike in input-referred dB, and its worst error over the same runs is 0.048 dB.

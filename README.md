@@ -7,56 +7,65 @@ It takes −20 to +5 dBm at 72 to 82 GHz, runs from one 1.08 to 1.32 V supply ov
 ```
  rfin ─ pad ─ feed line ─┬─ rsil 50 Ω ─ vss
                          ├─ stub (shunt L) ─ vss
-                         └─ cap_cmim ─ wiring L ─ b1 ─ Q1 array (16 units) ─ e1 ─ 16 unit sinks, 0.7 pF
+                         └─ cap_cmim 0.3 pF ─ plate and wiring L ─ b1 ─ Q1 array (16 units) ─ e1 ─ 16 unit sinks, 0.7 pF
  vdd ─ divider ─ vbb ─┬─ rb1 ─ b1
                       └─ rb2 ─ b2 ─ Q2 array (48 units) ─ e2 ─ 48 unit sinks, 2.1 pF
- e1 ─ R1 ─ x1 ─┐                      ┌─ 500 Ω ─ outp   (R2 and Cf from outp back to x2)
- e2 ─ R1 ─ x2 ─┴─ folded cascode ota ─┴─ 500 Ω ─ outn   (R2 and Cf from outn back to x1)
+ e1 ─ R1 ∥ C1 ─ x1 ─┐                      ┌─ 500 Ω ─ outp   (R2 ∥ Cf from outp back to x2)
+ e2 ─ R1 ∥ C1 ─ x2 ─┴─ folded cascode ota ─┴─ 500 Ω ─ outn   (R2 ∥ Cf from outn back to x1)
  e2 ─ R1+R2 ─ outp, e2 ─ R1+R2 ─ outn   balance of the feedback current
  cmfb: rhigh sense bridged by cap_cmim ─ error amplifier ─ fold current share
  bias: iref ─ cascode mirrors ─ sink gate, ota tail, cascode and cmfb biases
 ```
 
+R1 and R2 are 300 kΩ, and C1 and Cf are both 1 pF, so the gain from the emitters to the output is R2/R1 at every frequency and the loop alone sets the settling.
+The differential loop gain is 33 to 35 dB, which holds the gain at 0.971 to 0.976 over the corners.
+
 ## Results
 
-The figures below come from the whole sign-off, `signoff run signoff/sigil_watch.toml`, as `.ci/run` runs it, on the schematic with estimated wire loads.
-The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss and wcs, 1.08 V, −40 °C) and fast_hot (ff and bcs, 1.32 V, 125 °C).
+The figures below come from `.ci/run` on a clean clone of a11c22f, whose sign-off is `signoff run signoff/sigil_watch.toml` on the schematic with estimated wire loads.
+The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C) and fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C).
+The resistor skew is paired against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot.
 
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| conformance, −20 to +5 dBm | ≤ 2 dB | 0.020 | 0.349 | 0.856 | met |
-| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.020 | 0.320 | 0.784 | met (stretch) |
-| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 6.818 | | | met |
-| function, smallest step of outp − outn | ≥ 2 mV | 6.115 | 6.607 | 5.083 | met |
-| s11, 72 to 82 GHz | ≤ −8 dB | −19.51 | −15.31 | −15.39 | met |
-| s11_stretch | ≤ −12 dB | −19.51 | −15.31 | −15.39 | met (stretch) |
-| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 0.347 | 0.086 | 0.626 | met |
-| offset, 3σ of 30 samples at the emitters | ±4 mV | 3.78 | | | met |
-| pm_dm | ≥ 50° | 83.9 | 84.7 | 83.6 | met |
-| pm_cm | ≥ 50° | 77.0 | 72.1 | 87.3 | met |
-| power at 1.2 V | ≤ 240 µW | 206.9 | | | met |
-| startup | ≤ 20 µs | 0.30 | 0.38 | 0.11 | met |
+| conformance, −20 to +5 dBm | ≤ 2 dB | 0.059 | 1.152 | 0.496 | met |
+| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.057 | 1.152 | 0.496 | missed at slow_cold (stretch), pending |
+| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 8.396 | | | met |
+| function, smallest step of outp − outn | ≥ 2 mV | 8.124 | 7.689 | 7.820 | met |
+| s11, 72 to 82 GHz | ≤ −8 dB | −12.19 | −10.65 | −10.44 | met |
+| s11_stretch | ≤ −12 dB | −12.19 | −10.65 | −10.44 | missed at slow_cold and fast_hot (stretch), pending |
+| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 0.411 | 0.135 | 0.708 | met |
+| offset, 3σ of 30 samples at the emitters | ±4 mV | 3.06 | | | met |
+| pm_dm | ≥ 50° | 87.2 | 87.3 | 87.1 | met |
+| pm_cm | ≥ 50° | 75.2 | 74.9 | 75.6 | met |
+| power at 1.2 V | ≤ 240 µW | 201.1 | | | met |
+| startup | ≤ 20 µs | 0.80 | 0.73 | 0.76 | met |
 | model, Verilog-A against the transistors | ≤ 1 dB | | | | not built, pending |
 | iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.880 | 0.710 | 1.061 | met |
-| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.88 | 1.49 | 0.46 | met |
-| offset_nominal, without mismatch | ±1 mV | −0.004 | −0.003 | −0.005 | met |
+| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | −0.02 | 1.27 | −0.99 | met |
+| offset_nominal, without mismatch | ±1 mV | −0.004 | −0.003 | −0.007 | met |
+| offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.04 | | | met |
 
-The last three rows are the project's own.
+The last four rows are the project's own.
+The run ends SIGNOFF OPEN, because the model row, the drawn core and the stretch rows are open, and signoff/pending lists them with every other open item.
+Every row has 20% of margin against its limit except power, at 16%, which the input pair's 20 µA buys for the loop gain.
+Conformance at slow_cold is set by the termination, whose 34 Ω lowers the voltage at the junction by 1.3 dB from typical.
 Every MOS carries the junction areas and perimeters that the kit's sg13_lv wrappers compute from its width and finger count, because the netlists pass no as, ad, ps or pd.
-The run ends SIGNOFF OPEN, because the model row and the drawn core are not built yet.
-signoff/pending lists them, with every other item still open.
 
-`make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30) gives the first input-referred error budget:
+The offset is referred to the emitters through the gain measured in each sample, by a second operating point with 0.4 µA into e1.
+The planted faults tests/faults/balance_on_e1.patch and tests/faults/startup_dead_bias.patch are caught by the offset_nominal and startup rows in the same run.
+
+`make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the circuit of a11c22f) gives the input-referred error budget:
 
 | item | figure |
 |---|---|
-| offset at the emitters, 30 seeds | σ 1.25 mV, 3σ 3.74 mV |
+| offset at the emitters, 30 seeds | σ 1.02 mV, 3σ 3.06 mV, gain 0.9745 |
 | rectifier alone, 30 seeds | σ 0.69 mV, 3σ 2.06 mV |
-| offset at the emitters, input-referred at −20 dBm | 3σ +2.06 dB |
-| responsivity at −10 dBm, −40 °C and 125 °C against 27 °C | +0.18 dB, −0.49 dB |
-| reading at −10 dBm, 72 and 82 GHz against 77 GHz | −0.13 dB, +0.13 dB |
+| offset at the emitters, input-referred at −20 dBm | 3σ +1.36 dB |
+| responsivity at −10 dBm, −40 °C and 125 °C against 27 °C | +0.23 dB, −0.54 dB |
+| reading at −10 dBm, 72 and 82 GHz against 77 GHz | −0.24 dB, +0.15 dB |
 
-Note that the offset row's own ±4 mV, taken whole, moves the reading at −20 dBm by about 2 dB, so an untrimmed part can use the whole conformance limit at the bottom of the range.
+Note that the offset row's own ±4 mV, taken whole, moves the reading at −20 dBm by about 1.7 dB, so an untrimmed part can use most of the conformance limit at the bottom of the range.
 
 ## Ports
 
@@ -77,8 +86,11 @@ Two commands set up the work and run it:
     make sim          # one detector transient at typical: zero RF, then -10 dBm at 77 GHz
     make test         # the measurement package's tests
 
-`make sim CORNER=slow TEMP=125 PIN=-20` picks another corner, temperature and level.
-`make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast` runs the match, and `make budget` prints the first input-referred error budget.
+`make sim CORNER=slow TEMP=125 PIN=-20` picks another corner, temperature and level, and FREQ and VDD are set the same way.
+CORNER is typical, slow (slow_cold) or fast (fast_hot), and every target runs its benches through `signoff sim` at the locked corners.
+Each argument is checked before anything runs, and a run at other settings gets its own folder under build/sim.
+`make sim` prints the settings simulated, the reading against the applied level, the output at zero RF and at the level, and the drift over the last fifth of the dwell.
+`make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast` runs the match, and `make budget` prints the input-referred error budget.
 `.ci/run` is the whole check.
 
 ## Tools
@@ -96,12 +108,13 @@ SIGNOFF OPEN means that everything that failed is on the open list in signoff/pe
 
 ## Simulation time
 
-The transient benches integrate the 77 GHz carrier at 12 points a cycle.
-Each timepoint of the whole circuit costs 2.2 to 2.5 ms on one thread.
-detect (1 µs: 40 ns at zero RF, then six levels of 160 ns) takes 34 min at typical and 37 min at slow_cold and fast_hot.
-flat (640 ns) takes 24 to 26 min.
-A whole `.ci/run` on a clean clone took 38 min (2273 s) on 8 cores, 37 min of it in the sign-off.
-These times come from that run, detect and flat at all three corners.
+The transient benches integrate the 77 GHz carrier at 12 points a cycle, which costs 2.0 to 2.2 ms a timepoint of the whole circuit on one thread.
+detect dwells 20 ns at zero RF and 80 ns at each level, and took 15 to 17 min a corner (910 to 1035 s of transient).
+flat dwells 100 ns on the first carrier and 50 ns on each later one, and took 6.3 to 7.5 min a corner.
+Both are over the plan's 10 and 6 min, and signoff/pending lists them.
+Against runs of the same circuit at typical with 160 ns a level (detect) and 320 ns plus 160 ns a carrier (flat), the shorter dwells read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat, which moves the flatness figure by 0.007 dB.
+The whole `.ci/run` on a clean clone took 18 min (1101 s) on 8 cores.
+These times come from the clean-clone run of a11c22f, all three corners.
 
 ## Documents
 
