@@ -25,7 +25,16 @@ vcopy copy 0 dc 0 ac {sv}
 
 .control
 set num_threads=1
-save outp outn vprobe_p#branch vprobe_n#branch vcopy#branch
+save outp outn vprobe_p#branch vprobe_n#branch vcopy#branch vdd xdut.xcore.nsink xdut.xcore.e1 xdut.xcore.e2
+
+* operating point
+op
+let vdd_v = v(vdd)
+let common_v = (v(outp) + v(outn))/2
+let nsink_v = v(xdut.xcore.nsink)
+let e1_v = v(xdut.xcore.e1)
+let e2_v = v(xdut.xcore.e2)
+print vdd_v common_v nsink_v e1_v e2_v
 
 * differential loop
 ac dec 20 1e3 1e10

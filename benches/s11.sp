@@ -19,7 +19,17 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save rfin vport#branch xdut.b1 xdut.xcore.xrect.q1_emitter
+save rfin vport#branch xdut.b1 xdut.xcore.xrect.q1_emitter vdd outp outn xdut.xcore.nsink xdut.xcore.e1 xdut.xcore.e2
+
+* operating point
+op
+let vdd_v = v(vdd)
+let common_v = (v(outp) + v(outn))/2
+let nsink_v = v(xdut.xcore.nsink)
+let e1_v = v(xdut.xcore.e1)
+let e2_v = v(xdut.xcore.e2)
+print vdd_v common_v nsink_v e1_v e2_v
+
 * half a gigahertz a step, so that 72, 77 and 82 ghz are points of the run
 ac lin 61 62e9 92e9
 write s11.raw v(rfin) i(vport)

@@ -115,7 +115,7 @@ Figures name the run that made them.
    * - T5
      - Checks that could not fail: a dead core met the startup row, offset, loops and power had no log check, the s11 worst-case test passed with a wrong worst(), and a rawfile cut at a plot boundary read as whole.
      - medium
-     - Posts for offset, loops and power run the log check; offset, power and startup require the intended operating point (output common mode within 0.1 V of vdd/2, sink gate 0.09 to 0.6 V, both emitters above 0.1 V); startup prints its figure as failed otherwise; the rawfile reader is told how many plots a file holds.
+     - Posts for offset, loops and power run the log check; offset, power, startup, loops and s11 require the intended operating point (output common mode within 0.1 V of vdd/2, sink gate 0.09 to 0.6 V, both emitters above 0.1 V); startup prints its figure as failed otherwise; the rawfile reader is told how many plots a file holds.
      - The planted fault tests/faults/startup_dead_bias.patch, caught by the startup row; pytest cases in test_post.py, test_s11.py and test_rawfile.py.
      - Fixed. Both faults are caught and 161 pytest cases pass (.ci/run on a clean clone of a11c22f).
    * - T6

@@ -147,7 +147,8 @@ def flat(folder):
 
 
 def match(folder):
-    run_log(folder)
+    _, values = run_log(folder)
+    operating_point(*needed(values, "vdd_v", "common_v", "nsink_v", "e1_v", "e2_v"))
     plot = rawfile.read_plot(folder / "s11.raw", "ac")
     frequency, values_db = s11.from_plot(plot, "v(rfin)", "i(vport)")
     return {"worst_db": s11.worst(frequency, values_db)}
@@ -166,6 +167,7 @@ def offset(folder):
 
 def loops(folder):
     _, values = run_log(folder)
+    operating_point(*needed(values, "vdd_v", "common_v", "nsink_v", "e1_v", "e2_v"))
     names = ["pm_dm_deg", "fc_dm_mhz", "dc_dm_db", "pm_cm_deg", "fc_cm_mhz", "dc_cm_db"]
     return dict(zip(names, needed(values, *names)))
 

@@ -99,7 +99,7 @@ def write_s11(folder, impedance, frequency):
 def s11_folder(tmp_path):
     folder = tmp_path / "s11"
     folder.mkdir()
-    write_log(folder, {"loss_db": 1.2})
+    write_log(folder, OPERATING_POINT | {"loss_db": 1.2})
     frequency = np.linspace(62e9, 92e9, 31)
     write_s11(folder, np.full(frequency.shape, 25.0 + 0j), frequency)
     return folder
@@ -184,7 +184,7 @@ def test_offset_loops_and_power_known_answers(tmp_path):
     assert post.offset(logged_folder(tmp_path, offset_values())) == {"vos_mv": 0.4, "gain": 0.9, "emitters_mv": 0.05}
 
     loops = {"pm_dm_deg": 84.0, "fc_dm_mhz": 10.9, "dc_dm_db": 22.6, "pm_cm_deg": 77.0, "fc_cm_mhz": 5.4, "dc_cm_db": 13.3}
-    assert post.loops(logged_folder(tmp_path, loops)) == loops
+    assert post.loops(logged_folder(tmp_path, OPERATING_POINT | loops)) == loops
 
     power = {"supply_ua": 162.0, "iref_ua": 10.2, "total_uw": 206.9, "iref_headroom_v": 0.88}
     assert post.power(logged_folder(tmp_path, OPERATING_POINT | power)) == power
@@ -212,6 +212,16 @@ def test_offset_and_power_need_the_intended_operating_point(tmp_path, change, wo
     power = {"supply_ua": 162.0, "iref_ua": 10.2, "total_uw": 206.9, "iref_headroom_v": 0.88}
     with pytest.raises(MeasurementError, match=words):
         post.power(logged_folder(tmp_path, OPERATING_POINT | change | power))
+    loops = {"pm_dm_deg": 84.0, "fc_dm_mhz": 10.9, "dc_dm_db": 22.6, "pm_cm_deg": 77.0, "fc_cm_mhz": 5.4, "dc_cm_db": 13.3}
+    with pytest.raises(MeasurementError, match=words):
+        post.loops(logged_folder(tmp_path, OPERATING_POINT | change | loops))
+
+
+@pytest.mark.parametrize("change, words", [({"common_v": 0.72}, "common mode"), ({"nsink_v": 0.05}, "nsink")])
+def test_s11_needs_the_intended_operating_point(s11_folder, change, words):
+    write_log(s11_folder, OPERATING_POINT | change | {"loss_db": 1.2})
+    with pytest.raises(MeasurementError, match=words):
+        post.match(s11_folder)
 
 
 @pytest.mark.parametrize("change", [{"gain": 0.0}, {"gain": -0.9}, {"emit_step_mv": 0.0}])
@@ -328,7 +338,7 @@ def test_s11_worst_ignores_which_band_edge(tmp_path):
         impedance = 50 + slope * (frequency - 77e9) * 2e-9 + 0j
         folder = tmp_path / f"s11_{slope}"
         folder.mkdir()
-        write_log(folder, {})
+        write_log(folder, OPERATING_POINT)
         write_s11(folder, impedance, frequency)
         worst.append(post.match(folder)["worst_db"])
     assert worst[0] == pytest.approx(worst[1], abs=1e-9)

@@ -18,11 +18,12 @@ It takes −20 to +5 dBm at 72 to 82 GHz, runs from one 1.08 to 1.32 V supply ov
 ```
 
 R1 and R2 are 300 kΩ, and C1 and Cf are both 1 pF, so the gain from the emitters to the output is R2/R1 at every frequency and the loop alone sets the settling.
-The differential loop gain is 33 to 35 dB, which holds the gain at 0.971 to 0.976 over the corners.
+The differential loop gain is 33 to 35 dB, which holds the gain at 0.971 to 0.976 over the corners (loops and offset benches in the clean-clone run of a11c22f named below).
 
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of a11c22f, whose sign-off is `signoff run signoff/sigil_watch.toml` on the schematic with estimated wire loads.
+The clean-clone runs of the later commits, up to the last, gave the same sign-off figures.
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C) and fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C).
 The resistor skew is paired against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot.
 
