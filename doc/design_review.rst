@@ -123,7 +123,7 @@ Figures name the run that made them.
      - medium
      - A dwell of 20 ns at zero RF and 80 ns a level in detect, and of 100 ns on the first carrier and 50 ns on each later one in flat.
      - CI's time; each cut against a run of the same circuit at typical with the old dwells (`signoff sim signoff/sigil_watch.toml detect --corner typical --at zero_dwell=40n --at dwell=160n`, and flat with first=320n and dwell=160n).
-     - Over the plan's budget and listed in signoff/pending. detect 15 to 17 min a corner, flat 6.3 to 7.5 min, CI 18 min (.ci/run on a clean clone of a11c22f). The cuts read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat at typical.
+     - Over the plan's budget and listed in signoff/pending. detect 15 to 17 min a corner, flat 6.3 to 7.5 min, CI 18 min (.ci/run on a clean clone of a11c22f); the clean-clone runs of 1fc6fae and 41be577 took up to 23 and 9.8 min and 24 min. The cuts read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat at typical.
    * - T7
      - tools/sim.py ran every corner at 1.2 V with a corner table of its own, printed no reading, and passed bad arguments to ngspice.
      - low

@@ -110,12 +110,12 @@ SIGNOFF OPEN means that everything that failed is on the open list in signoff/pe
 ## Simulation time
 
 The transient benches integrate the 77 GHz carrier at 12 points a cycle, which costs 2.0 to 2.2 ms a timepoint of the whole circuit on one thread.
-detect dwells 20 ns at zero RF and 80 ns at each level, and took 15 to 17 min a corner (910 to 1035 s of transient).
-flat dwells 100 ns on the first carrier and 50 ns on each later one, and took 6.3 to 7.5 min a corner.
+detect dwells 20 ns at zero RF and 80 ns at each level, and took 15 to 17 min a corner (910 to 1035 s of transient) in the clean-clone run of a11c22f, and up to 23 min in the later ones.
+flat dwells 100 ns on the first carrier and 50 ns on each later one, and took 6.3 to 7.5 min a corner, and up to 9.8 min in the later runs.
 Both are over the plan's 10 and 6 min, and signoff/pending lists them.
 Against runs of the same circuit at typical with 160 ns a level (detect) and 320 ns plus 160 ns a carrier (flat), the shorter dwells read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat, which moves the flatness figure by 0.007 dB.
-The whole `.ci/run` on a clean clone took 18 min (1101 s) on 8 cores.
-These times come from the clean-clone run of a11c22f, all three corners.
+The whole `.ci/run` on a clean clone took 18 min (1101 s) on 8 cores for a11c22f, and 23 and 24 min (1355 and 1461 s) for 1fc6fae and 41be577.
+These times come from those runs, detect and flat at all three corners.
 
 ## Documents
 
