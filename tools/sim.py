@@ -4,11 +4,9 @@
 import argparse
 import sys
 
-import numpy as np
-
 import runs
 from runs import ROOT, ArgumentError, RunError, SigilError
-from sigil_watch import MeasurementError, law, post, rawfile
+from sigil_watch import law, post, rawfile
 
 LAW_FILE = ROOT / "design" / "law.txt"
 
@@ -17,17 +15,12 @@ def level_figures(run):
     """Outputs at zero rf and at the level, and the drift over the last fifth of the dwell, in volts."""
     values = runs.figures(run)
     zero, level = post.needed(values, "out_zero", "out_level")
+    drift, = post.drifts(values, ["_level"])
 
-    # the window follows the deck's own dwell, which the run's deck holds
+    # the rawfile must reach the end of the deck's own dwell
     zero_dwell, dwell = run.value("zero_dwell"), run.value("dwell")
-    plot = rawfile.read_plot(run.folder / "level.raw", stop=zero_dwell + dwell)
-    time, output = plot["time"], plot["v(output)"]
-    start, middle, end = (zero_dwell + share * dwell for share in (0.8, 0.9, 1.0))
-    early = output[(time >= start) & (time < middle)]
-    late = output[(time >= middle) & (time <= end * (1 + 1e-9))]
-    if early.size < 2 or late.size < 2:
-        raise MeasurementError(f"{run.folder / 'level.raw'} holds too few points in the last fifth of the dwell")
-    return {"zero": zero, "level": level, "drift": float(np.mean(late) - np.mean(early)), "dwell": dwell}
+    rawfile.read_plot(run.folder / "level.raw", stop=zero_dwell + dwell)
+    return {"zero": zero, "level": level, "drift": float(drift), "dwell": dwell}
 
 
 def folder_name(bench, corner, settings):
