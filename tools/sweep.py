@@ -58,14 +58,14 @@ def fit_law(cores, law_file, out):
     print(f"law: written to {law_file}")
 
 
-def mismatch_figures(out, bench, name):
-    """{seed: figure} of the mismatch runs of bench under out."""
+def mismatch_figures(out, bench, *names):
+    """An array of each named figure over the seeds, from the mismatch runs of bench under out."""
     found = {}
     for run in runs.runs(out, bench):
         if run.mismatch:
-            found[run.seed], = post.needed(runs.figures(run), name)
+            found[run.seed] = post.needed(runs.figures(run), *names)
     expect(found, SEEDS, f"{bench} seeds", out)
-    return np.array([found[seed] for seed in SEEDS])
+    return np.array([found[seed] for seed in SEEDS]).T
 
 
 def budget(cores, law_file, out):
@@ -84,9 +84,9 @@ def budget(cores, law_file, out):
     expect(by_freq, [(27.0, ghz, -10.0) for ghz in BUDGET_GHZ if ghz != 77], "(C, GHz, dBm)", out / "frequency")
     by_freq[(27.0, 77.0, -10.0)] = by_temp[(27.0, 77.0, -10.0)]
 
-    offsets = mismatch_figures(out / "offset", "offset", "vos_mv")
-    rectifier = mismatch_figures(out / "offset", "rectifier_offset", "emitters_mv")
-    gain = float(np.mean(mismatch_figures(out / "offset", "offset", "gain")))
+    offsets, gains = mismatch_figures(out / "offset", "offset", "vos_mv", "gain")
+    rectifier, = mismatch_figures(out / "offset", "rectifier_offset", "emitters_mv")
+    gain = float(np.mean(gains))
     mean, sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
     rectifier_sigma = float(np.std(rectifier, ddof=1))
     small = float(fitted.volts(-20) - fitted.c)
