@@ -11,7 +11,7 @@ JOBS ?= 2
 # signoff sim at a locked corner; slow and fast stand for slow_cold and fast_hot
 corner_args = --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' --jobs '$(JOBS)'
 
-.PHONY: all venv tables size law sim s11 budget test signoff clean
+.PHONY: all venv tables size layout law sim s11 budget test signoff clean
 
 all: size
 
@@ -20,7 +20,7 @@ venv: $(VENV)/done
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
+	$(VENV)/bin/pip install --quiet -e '.[test,plot,layout]'
 	touch $@
 
 tables: venv
@@ -29,6 +29,9 @@ tables: venv
 size: venv
 	@test -f build/tables/nmos.csv || $(MAKE) tables
 	$(PY) tools/size.py --targets design/targets --tables build/tables --out design/sizes.spice
+
+layout: venv
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PY) layout/core.py
 
 law: venv
 	$(PY) tools/sweep.py law --jobs '$(JOBS)'

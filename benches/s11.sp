@@ -19,7 +19,7 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save rfin vport#branch xdut.b1 xdut.xcore.xrect.q1_emitter vdd outp outn xdut.xcore.nsink xdut.xcore.e1 xdut.xcore.e2
+save rfin vport#branch xdut.b1 vdd outp outn xdut.xcore.nsink xdut.xcore.e1 xdut.xcore.e2
 
 * operating point
 op
@@ -35,7 +35,7 @@ ac lin 61 62e9 92e9
 write s11.raw v(rfin) i(vport)
 
 * loss from the available voltage to q1's junction
-let junction = mag(v(xdut.b1) - v(xdut.xcore.xrect.q1_emitter))
+let junction = mag(v(xdut.b1) - v(xdut.xcore.e1))
 meas ac junction_72 find junction at=72e9
 meas ac junction_77 find junction at=77e9
 meas ac junction_82 find junction at=82e9

@@ -4,8 +4,8 @@
 .subckt cmfb vdd vss outp outn vref cmc vbn
 
 * output sensing
-Xsense_p outp sense vss rhigh w={cmfb_sense_w} l={cmfb_sense_l} ; 1.5 Mohm
-Xsense_n outn sense vss rhigh w={cmfb_sense_w} l={cmfb_sense_l} ; 1.5 Mohm
+Xsense_p outp sense vss rhigh w={cmfb_sense_w} l={cmfb_sense_l} b={cmfb_sense_b} ; 1.5 Mohm
+Xsense_n outn sense vss rhigh w={cmfb_sense_w} l={cmfb_sense_l} b={cmfb_sense_b} ; 1.5 Mohm
 Xsense_cap_p sense outp cap_cmim w={cmfb_sense_cap_w} l={cmfb_sense_cap_l} ; 0.25 pF across the sense resistor
 Xsense_cap_n sense outn cap_cmim w={cmfb_sense_cap_w} l={cmfb_sense_cap_l} ; 0.25 pF across the sense resistor
 

@@ -5,27 +5,22 @@
 
 * q1, rf side
 * Every unit is its own instance, because copies made with m or nx share one mismatch draw.
-XQ1_1 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_2 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_3 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_4 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_5 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_6 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_7 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_8 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_9 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_10 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_11 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_12 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_13 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_14 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_15 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-XQ1_16 vdd b1 q1_emitter vss npn13G2 Nx=1 ; unit at 0.6 ua
-
-* q1 emitter wiring
-* Estimated wiring from the array to filter_1 (about 15 um), kept in every rf bench because extraction gives no inductance.
-Lwire_emitter q1_emitter wire_emitter 10p
-Rwire_emitter wire_emitter e1 0.4 ; q of 12 at 77 ghz
+XQ1_1 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_2 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_3 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_4 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_5 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_6 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_7 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_8 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_9 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_10 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_11 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_12 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_13 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_14 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_15 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
+XQ1_16 vdd b1 e1 vss npn13G2 Nx=1 ; unit at 0.6 ua
 
 * q2, reference side
 XQ2_1 vdd b2 e2 vss npn13G2 Nx=1 ; unit at 0.6 ua

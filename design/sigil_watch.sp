@@ -31,12 +31,15 @@ xcore vdd vss iref b1 b2 outp outn core
 Lwire_coupling coupled_plate coupled_feed 17.2p
 Rwire_coupling coupled_feed coupled 0.7 ; q of 12 at 77 ghz
 
-* The base wiring of the q1 array (about 25 um) is an inductance in series with it, not only a load, and extraction will not find it.
+* The base and emitter wiring of the q1 array is an inductance in series with it, not only a load, and extraction will not find it.
+* The rf current is the same in every series element of the q1 loop, so the emitter wiring sits here after the base wiring.
 Lwire_base coupled wire_base 15p
-Rwire_base wire_base b1 0.6 ; q of 12 at 77 ghz
+Rwire_base wire_base base_array 0.6 ; q of 12 at 77 ghz
+Lwire_emitter base_array wire_emitter 10p
+Rwire_emitter wire_emitter b1 0.4 ; q of 12 at 77 ghz
 Cwire_term term vss 10f ; rf routing
 Cwire_plate term vss 3f ; coupling bottom plate, 1% of its value
-Cwire_base b1 vss 4f ; array base wiring
+Cwire_base base_array vss 4f ; array base wiring
 Cwire_outp outp vss 20f ; output routing to the monitor
 Cwire_outn outn vss 20f ; output routing to the monitor
 Cwire_iref iref vss 20f ; reference routing

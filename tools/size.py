@@ -12,7 +12,11 @@ import numpy as np
 GRID_UM = 0.01
 MIN_FINGER_UM = 0.3
 MOS_KEYS = {"device", "l", "id", "gm_id", "ng", "w", "reason"}
-RES_KEYS = {"device", "r", "w", "reason"}
+RES_KEYS = {"device", "r", "w", "b", "reason"}
+# kit model: each bend adds 2 w / kappa plus the poly space to the length
+BEND_KAPPA = 1.85
+BEND_SPACE_UM = 0.18
+BEND_WIDTH_DELTA_UM = {"rppd": 0.006, "rhigh": -0.04}
 CAP_KEYS = {"device", "c", "reason"}
 
 
@@ -86,7 +90,20 @@ def size_resistor(tables, name, entry):
     length = on_grid((float(entry["r"]) * width - end) / sheet)
     if length < 1:
         raise SizeError(f"{name}: {entry['r']} ohm at w = {width} um is shorter than 1 um; take a narrower resistor")
-    return {"w": f"{width:.2f}u", "l": f"{length:.2f}u", "r": f"{float(entry['r']):g}"}, f"{float(entry['r']):g} ohm, {entry['reason']}"
+    note = f"{float(entry['r']):g} ohm, {entry['reason']}"
+    bends = entry.get("b", 0)
+    if not isinstance(bends, int) or bends < 0:
+        raise SizeError(f"{name}: b = {bends!r} must be a whole number of bends, 0 or more")
+    if bends and entry["device"] not in BEND_WIDTH_DELTA_UM:
+        raise SizeError(f"{name}: the kit's {entry['device']} takes no bends")
+    if not bends:
+        return {"w": f"{width:.2f}u", "l": f"{length:.2f}u", "r": f"{float(entry['r']):g}"}, note
+    bend_um = 2 / BEND_KAPPA * (width + BEND_WIDTH_DELTA_UM[entry["device"]]) + BEND_SPACE_UM
+    segment = on_grid((length - bends * bend_um) / (bends + 1))
+    if segment < 1:
+        raise SizeError(f"{name}: {bends} bends leave segments shorter than 1 um")
+    return ({"w": f"{width:.2f}u", "l": f"{segment:.2f}u", "b": str(bends), "r": f"{float(entry['r']):g}"},
+            f"{note}, {bends + 1} segments")
 
 
 def size_capacitor(tables, name, entry):
