@@ -48,7 +48,8 @@ budget: venv
 test: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv size
+signoff: venv size layout
+	signoff run signoff/sigil_core.toml
 	signoff run signoff/sigil_watch.toml
 
 clean:

@@ -152,8 +152,74 @@ def write_block(drawing, name, out):
     drawing.layout.write(str(out))
 
 
+# core assembly
+# The blocks sit in a row over a channel of metal5 tracks, one a net, and each pin drops to its track on metal4.
+# b1 is the rf input, so it takes a short straight run from the left edge to the rectifier instead.
+PORTS = ["vdd", "vss", "iref", "b1", "b2", "outp", "outn"]
+ROW = ["rectifier", "network", "amplifier"]
+BLOCK_GAP_UM = 6.0
+TRACKS = ["vdd", "b2", "e1", "e2", "nsink", "x1", "x2", "amp_p", "amp_n", "outp", "outn", "vref", "sense", "iref", "vss"]
+TRACK_WIDTH_UM = 0.8
+TRACK_PITCH_UM = 1.6
+DROP_WIDTH_UM = 0.5
+SPACE_UM = 0.21
+EDGE_UM = 2.0
+
+
+def drop_x(pin, bottom, taken):
+    """An x inside the pin where a metal4 drop down to bottom clears every metal4 shape already drawn."""
+    margin = DROP_WIDTH_UM / 2 + 0.1
+    for step in range(int(pin.width() / 0.1) + 1):
+        for x in (pin.center().x + step * 0.1, pin.center().x - step * 0.1):
+            if not pin.left + margin <= x <= pin.right - margin:
+                continue
+            lane = db.DBox(x - DROP_WIDTH_UM / 2 - SPACE_UM, bottom, x + DROP_WIDTH_UM / 2 + SPACE_UM, pin.bottom - SPACE_UM)
+            if not any(lane.overlaps(shape) for shape in taken):
+                return round(x, 3)
+    raise LayoutError(f"no clear metal4 lane under the pin at {pin}")
+
+
 def draw_core(drawing):
-    raise LayoutError("the core is not assembled yet")
+    sizes = read_sizes()
+    core = drawing.cell("core")
+    pins, x = {}, 0.0
+    for name in ROW:
+        cell, block_pins = BLOCKS[name](drawing, sizes)
+        frame = cell.dbbox()
+        offset = db.DVector(x - frame.left, -frame.bottom)
+        place(core, cell, offset.x, offset.y)
+        for net, boxes in block_pins.items():
+            pins.setdefault(net, []).extend(box.moved(offset) for box in boxes)
+        x += frame.width() + BLOCK_GAP_UM
+    width = x - BLOCK_GAP_UM
+    metal4 = db.Region(core.begin_shapes_rec(drawing.layer("m4")))
+    taken = [polygon.bbox().to_dtype(drawing.layout.dbu) for polygon in metal4.each()]
+
+    # channel
+    track_y = {net: -EDGE_UM - TRACK_PITCH_UM * (index + 0.5) for index, net in enumerate(TRACKS)}
+    for net, y in track_y.items():
+        if net not in pins:
+            raise LayoutError(f"no block has a pin on {net}")
+        xs = []
+        for pin in pins[net]:
+            x = drop_x(pin, y, taken)
+            wire(core, "m4", [(x, pin.center().y), (x, y)], DROP_WIDTH_UM)
+            taken.append(db.DBox(x - PAD_UM / 2, y - PAD_UM / 2, x + PAD_UM / 2, pin.center().y + PAD_UM / 2))
+            via_stack(core, x, pin.center().y, "m3", "m4")
+            via_stack(core, x, y, "m4", "m5")
+            xs.append(x)
+        left = -EDGE_UM if net in PORTS else min(xs)
+        wire(core, "m5", [(left, y), (max(xs), y)], TRACK_WIDTH_UM)
+        if net in PORTS:
+            label(core, net, "m5", left + TRACK_WIDTH_UM / 2, y)
+
+    # rf input
+    for pin in pins["b1"][:1]:
+        y = pin.center().y
+        wire(core, "m4", [(-EDGE_UM, y), (pin.center().x, y)], pin.height())
+        via_stack(core, pin.center().x, y, "m3", "m4")
+        label(core, "b1", "m4", -EDGE_UM + 0.5, y)
+    return core
 
 
 def main():
