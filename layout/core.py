@@ -132,8 +132,362 @@ def draw_rectifier(drawing, sizes):
     raise LayoutError("the rectifier is not drawn yet")
 
 
+MOS_HEAD_UM = 0.45
+MOS_LANE_UM = 0.8
+MOS_ROW_SPACE_UM = 0.6
+MOS_PART_GAP_UM = 3.0
+
+
+class _MosUnit:
+    """One MOS PCell whose fingers are each width um wide, with a net for every gate and every diffusion."""
+
+    def __init__(self, kind, width, length, gates, diffusions):
+        self.kind, self.width, self.length = kind, round(width, 3), length
+        self.gates, self.diffusions = gates, diffusions
+        self.pitch = length + 0.38
+
+    def size(self):
+        return self.pitch * len(self.gates) + 0.3
+
+
+class _MosRow:
+    """Units on one active baseline. Gates meet on Metal2 lanes above the row, or below it as sides says.
+    Diffusions meet on Metal2 tracks over the active area if tracks is set, else on lanes below the row.
+    A None among the units leaves room for a well edge between an nmos and a pmos part."""
+
+    def __init__(self, name, level, units, x, gap, tracks=False, sides=None):
+        self.name, self.level, self.units, self.tracks = name, level, units, tracks
+        self.sides = sides or {}
+        self.offsets, position = [], x
+        for unit in units:
+            if unit is None:
+                position += MOS_PART_GAP_UM - gap
+                continue
+            self.offsets.append(position)
+            position += unit.size() + gap
+        self.units = [unit for unit in units if unit is not None]
+        self.x0, self.x1 = x, position - gap
+        self.top = max(unit.width for unit in self.units)
+        self.points, self.columns = {}, {}
+        for offset, unit in zip(self.offsets, self.units):
+            for index, net in enumerate(unit.gates):
+                centre = offset + 0.34 + index * unit.pitch + unit.length / 2
+                self.points.setdefault((self.sides.get(net, "top"), net), []).append(centre)
+            for index, net in enumerate(unit.diffusions):
+                place = "track" if tracks else "bottom"
+                self.points.setdefault((place, net), []).append(offset + 0.15 + index * unit.pitch)
+
+    def places(self, net):
+        return [place for place, other in self.points if other == net]
+
+    def assign(self):
+        self.lanes, self.count = {}, {}
+        for place in ("top", "bottom", "track"):
+            reach = {net: xs + self.columns.get((p, net), []) for (p, net), xs in self.points.items() if p == place}
+            spans = sorted((min(xs), max(xs), net) for net, xs in reach.items())
+            ends = []
+            for start, end, net in spans:
+                lane = next((index for index, last in enumerate(ends) if start - last >= 1.0), len(ends))
+                ends[lane:lane + 1] = [end]
+                self.lanes[place, net] = (lane, start, end)
+            self.count[place] = len(ends)
+        tracks = self.count["track"]
+        if tracks and self.lane_y("track", tracks - 1) + 0.2 > min(unit.width for unit in self.units):
+            raise LayoutError(f"row {self.name} has too many tracks")
+
+    def lane_y(self, place, lane):
+        return {"top": self.top + MOS_HEAD_UM + lane * MOS_LANE_UM, "bottom": -MOS_HEAD_UM - lane * MOS_LANE_UM,
+                "track": 0.5 + lane * MOS_LANE_UM}[place]
+
+    def extent(self):
+        top = self.lane_y("top", self.count["top"] - 1) + 0.2 if self.count["top"] else self.top + 0.4
+        bottom = self.lane_y("bottom", self.count["bottom"] - 1) - 0.2 if self.count["bottom"] else -0.4
+        return bottom, top
+
+    def landings(self, net):
+        return [self.y + self.lane_y(place, self.lanes[place, net][0]) for place in self.places(net)]
+
+    def draw(self, drawing, cell):
+        y = self.y
+        for offset, unit in zip(self.offsets, self.units):
+            ng = len(unit.gates)
+            place(cell, drawing.pcell(unit.kind, w=round(unit.width * ng, 3), l=unit.length, ng=ng), offset, y)
+
+            # gate heads
+            count = max(1, min(4, int((unit.length + 0.04) / 0.34)))
+            for index, net in enumerate(unit.gates):
+                left = offset + 0.34 + index * unit.pitch
+                centre = left + unit.length / 2
+                side = self.sides.get(net, "top")
+                if side == "top":
+                    head = y + self.top + MOS_HEAD_UM
+                    box(cell, "poly", left, y + unit.width, left + unit.length, head + 0.15)
+                else:
+                    head = y - MOS_HEAD_UM
+                    box(cell, "poly", left, head - 0.15, left + unit.length, y)
+                xs = [centre + (k - (count - 1) / 2) * 0.34 for k in range(count)]
+                for x in xs:
+                    box(cell, "cont", x - 0.08, head - 0.08, x + 0.08, head + 0.08)
+                box(cell, "m1", xs[0] - 0.13, head - 0.13, xs[-1] + 0.13, head + 0.13)
+                self.stub(cell, side, net, centre, head)
+
+            # diffusions
+            for index, net in enumerate(unit.diffusions):
+                x = offset + 0.15 + index * unit.pitch
+                self.stub(cell, "track" if self.tracks else "bottom", net, x, y + 0.1)
+
+        for (place_name, net), (lane, start, end) in self.lanes.items():
+            lane_y = y + self.lane_y(place_name, lane)
+            wire(cell, "m2", [(start, lane_y), (end, lane_y)], 0.4)
+            for x in self.columns.get((place_name, net), []):
+                via_stack(cell, x, lane_y, "m2", "m3")
+
+    def stub(self, cell, place_name, net, x, y):
+        lane_y = self.y + self.lane_y(place_name, self.lanes[place_name, net][0])
+        if place_name != "track" and abs(lane_y - y) > 0.01:
+            wire(cell, "m1", [(x, y), (x, lane_y)], 0.2)
+        via_stack(cell, x, lane_y, "m1", "m2")
+
+
+class _TapRow(_MosRow):
+    """A row of ptap1 or ntap1 cells under one Metal1 and Metal2 bar."""
+
+    def __init__(self, name, level, tap, net, x0, x1, pitch):
+        self.name, self.level, self.tap, self.net = name, level, tap, net
+        self.count = int((x1 - x0 - 0.78) / pitch) + 1
+        self.x0, self.x1, self.pitch = x0, x0 + (self.count - 1) * pitch + 0.78, pitch
+        self.points, self.columns = {("bar", net): [self.x0 + 0.39, self.x1 - 0.39]}, {}
+
+    def assign(self):
+        pass
+
+    def extent(self):
+        return (-1.2, 2.0) if self.tap == "ntap1" else (-0.3, 1.1)
+
+    def landings(self, net):
+        return [self.y + 0.39]
+
+    def draw(self, drawing, cell):
+        last = self.x1 - 0.78
+        for index in range(self.count):
+            x = self.x0 + index * self.pitch
+            place(cell, drawing.fixed(self.tap), x, self.y)
+            via_stack(cell, x + 0.39, self.y + 0.39, "m1", "m2")
+        box(cell, "m1", self.x0 + 0.14, self.y + 0.09, last + 0.64, self.y + 0.69)
+        box(cell, "m2", self.x0 + 0.19, self.y + 0.19, last + 0.59, self.y + 0.59)
+        for x in self.columns.get(("bar", self.net), []):
+            via_stack(cell, x, self.y + 0.39, "m2", "m3")
+
+
+def _metal3_columns(requests, rows):
+    """Metal3 columns on a 0.8 um grid, each as near its preferred x as the columns before it allow."""
+    placed = []
+    for net, names, preferred, pin in requests:
+        levels = [rows[name].level for name in names] + {"bottom": [-1], "top": [99]}.get(pin, [])
+        span = (min(levels), max(levels))
+        if isinstance(preferred, float):
+            low, high, candidates = preferred, preferred, [preferred]
+        else:
+            first = rows[names[0]]
+            xs = [x for place in first.places(net) for x in first.points[place, net]]
+            centre = sum(xs) / len(xs) if preferred is None else preferred(first)
+            low = max(rows[name].x0 for name in names) + 0.3
+            high = min(rows[name].x1 for name in names) - 0.3
+            candidates = [round(centre + sign * step * MOS_LANE_UM, 2) for step in range(400) for sign in (1, -1)]
+        for x in candidates:
+            clear = all(abs(x - other) >= (1.3 if pin or other_pin else MOS_LANE_UM) - 0.001
+                        for other, other_span, other_pin in placed
+                        if other_span[0] <= span[1] and span[0] <= other_span[1])
+            if low - 0.001 <= x <= high + 0.001 and clear:
+                break
+        else:
+            raise LayoutError(f"no room for a column of {net}")
+        placed.append((x, span, pin))
+        for name in names:
+            row = rows[name]
+            if not row.places(net):
+                raise LayoutError(f"{net} is not in row {name}")
+            for place_name in row.places(net):
+                row.columns.setdefault((place_name, net), []).append(x)
+        yield net, x, names, pin
+
+
 def draw_amplifier(drawing, sizes):
-    raise LayoutError("the amplifier is not drawn yet")
+    cell = drawing.cell("amplifier_block")
+
+    def device(kind, name, gates, diffusions):
+        return _MosUnit(kind, sizes[name + "_w"] / len(gates), sizes[name + "_l"], gates, diffusions)
+
+    drawn = {}
+
+    def alternate(source, drains):
+        return [net for drain in drains for net in (source, drain)] + [source]
+
+    def array(name, level, kind, x, drains, gate, rail, side, names, source):
+        """An interdigitated strip with a dummy at each end; names maps each drain net to its size."""
+        first = names[drains[1] if drains[0] == source else drains[0]]
+        width, length = sizes[first + "_w"] / sizes[first + "_ng"], sizes[first + "_l"]
+        for drain, size in names.items():
+            fingers = sum((left == drain) + (right == drain) for left, right in zip(drains, drains[1:]))
+            drawn[size, drain] = drawn.get((size, drain), 0.0) + fingers * width
+        gates = [gate(right if left == source else left) for left, right in zip(drains, drains[1:])]
+        dummy = _MosUnit(kind, width, length, [rail], [rail, rail])
+        sides = {net: side.get(net, side.get("gate")) for net in set(gates) | {rail}}
+        gap = 0.6 if kind == "nmos" else 0.8
+        return _MosRow(name, level, [dummy, _MosUnit(kind, width, length, gates, drains), dummy], x, gap, True, sides)
+
+    # fold sinks, bias references and the cmfb tail on iref
+    sinks = {"fold_n": "ota_fold_sink", "fold_p": "ota_fold_sink", "reference": "bias_reference",
+             "pmos_feed": "bias_pmos_feed", "cmfb_tail": "cmfb_error_tail", "vcp": "bias_pcascode_sink"}
+    iref_rows = [
+        ("N1", 1, alternate("vss", ["fold_n", "fold_p", "fold_p", "fold_n"]), "bottom"),
+        ("N2", 2, alternate("vss", ["fold_p", "fold_n", "fold_n", "fold_p"]), "top"),
+        ("N3", 4, ["fold_n", "vss", "reference", "vss", "pmos_feed", "vss", "cmfb_tail", "vss", "fold_p"], "bottom"),
+        ("N4", 5, alternate("vss", ["reference", "pmos_feed", "cmfb_tail", "vcp"]), "top"),
+    ]
+    rows = [array(name, level, "nmos", 1.0, drains, lambda drain: "iref", "vss", {"gate": side}, sinks, "vss")
+            for name, level, drains, side in iref_rows]
+    right = rows[0].x1
+
+    # tail, top sources and pmos references on vbp
+    sources = {"top_n": "ota_top_source", "top_p": "ota_top_source", "ota_tail": "ota_tail",
+               "pmos_reference": "bias_pmos_reference", "sink_top": "bias_sink_source"}
+    tail = alternate("vdd", ["ota_tail"] * 7)
+    vbp_rows = [
+        ("PA", 9, ["top_n", "vdd", "top_p", "vdd"] * 3 + ["top_n", "vdd", "top_p"], "bottom"),
+        ("PB", 10, tail, "top"),
+        ("PC", 12, alternate("vdd", ["ota_tail", "pmos_reference", "pmos_reference", "sink_top",
+                                     "pmos_reference", "pmos_reference", "ota_tail"]), "bottom"),
+        ("PD", 13, tail, "top"),
+    ]
+    rows += [array(name, level, "pmos", 1.0, drains, lambda drain: "vbp", "vdd", {"gate": side}, sources, "vdd")
+             for name, level, drains, side in vbp_rows]
+    left_end = rows[-1].x1
+    middle = left_end + 4.0
+
+    # input pair, ABBA in one strip and BAAB in the other
+    # The pair's well is its own and sits on ota_tail, as the schematic ties the pair's body to its source.
+    pair = {"fold_n": "ota_input_pair", "fold_p": "ota_input_pair"}
+    inputs = {"fold_n": "x1", "fold_p": "x2"}
+    for name, level, order in (("IP1", 9, ["fold_n", "fold_p", "fold_p", "fold_n"]),
+                               ("IP2", 11, ["fold_p", "fold_n", "fold_n", "fold_p"])):
+        rows.append(array(name, level, "pmos", middle, alternate("ota_tail", order * 2), inputs.get, "ota_tail",
+                          {"x1": "top", "x2": "bottom", "ota_tail": "top"}, pair, "ota_tail"))
+    pair_end = rows[-1].x1
+
+    for (size, drain), width in drawn.items():
+        if abs(width - sizes[size + "_w"]) > 0.005:
+            raise LayoutError(f"{size} on {drain} drawn {width:.2f} um wide")
+
+    # cascodes, cmfb error amplifier and bias diodes
+    rows.append(_MosRow("S", 7, [
+        device("nmos", "bias_reference_cascode", ["vcn"], ["reference", "iref"]),
+        device("nmos", "bias_ncascode_diode", ["vcn"], ["vss", "vcn"]),
+        device("nmos", "bias_reference_cascode", ["vcn"], ["pmos_feed", "vbp"]),
+        device("nmos", "ota_fold_cascode", ["vcn"], ["amp_n", "fold_n"]),
+        device("nmos", "ota_control_sink", ["cmc"], ["fold_n", "vss"]),
+        device("nmos", "cmfb_control_diode", ["cmc"], ["vss", "cmc"]),
+        device("nmos", "ota_control_sink", ["cmc"], ["vss", "fold_p"]),
+        device("nmos", "ota_fold_cascode", ["vcn"], ["fold_p", "amp_p"]),
+        device("nmos", "cmfb_error_pair", ["sense"] * 2, ["cmfb_tail", "load_sense", "cmfb_tail"]),
+        device("nmos", "cmfb_error_pair", ["vref"] * 2, ["cmfb_tail", "load_reference", "cmfb_tail"]),
+        None,
+        device("pmos", "cmfb_error_load", ["load_sense"], ["vdd", "load_sense"]),
+        device("pmos", "cmfb_control_mirror", ["load_sense"], ["vdd", "cmc"]),
+        device("pmos", "cmfb_error_load", ["load_reference"], ["load_reference", "vdd"]),
+        device("pmos", "bias_pcascode_diode", ["vcp"], ["vdd", "vcn"]),
+        device("pmos", "bias_pcascode_diode", ["vcp"], ["vcp", "vdd"]),
+        device("pmos", "ota_top_cascode", ["vcp"] * 4, ["top_n", "amp_n"] * 2 + ["top_n"]),
+        device("pmos", "bias_pmos_reference_cascode", ["vcp"] * 6, ["pmos_reference", "vbp"] * 3 + ["pmos_reference"]),
+        device("pmos", "ota_top_cascode", ["vcp"] * 4, ["top_p", "amp_p"] * 2 + ["top_p"]),
+        device("pmos", "bias_sink_cascode", ["vcp"], ["sink_top", "nsink"]),
+    ], 1.0, 0.8))
+    cascodes = rows[-1]
+    pmos_start = next(offset for offset, unit in zip(cascodes.offsets, cascodes.units) if unit.kind == "pmos")
+
+    # substrate and well ties
+    rows += [_TapRow(name, level, "ptap1", "vss", 1.0, right, 2.0) for name, level in (("T0", 0), ("T1", 3), ("T2", 6))]
+    # The kit derives nBuLay from every NWell, 1 um inside its edge. Each ntap1 brings its own nBuLay square,
+    # which must lie wholly within the derived one, so ntap rows keep 1.5 um from every well edge.
+    rows += [_TapRow(name, level, "ntap1", "vdd", 2.0, left_end - 1.0, 3.0)
+             for name, level in (("Tn1", 8), ("Tn2L", 11), ("Tn3L", 14))]
+    rows += [_TapRow(name, level, "ntap1", "ota_tail", middle + 1.0, pair_end - 1.0, 3.0)
+             for name, level in (("TnR1", 9), ("TnR2", 11), ("TnR3", 13))]
+    rows = {row.name: row for row in rows}
+
+    # columns
+    iref_stack = ["T0", "N1", "N2", "T1", "N3", "N4", "T2"]
+    vbp_stack = ["Tn1", "PA", "PB", "Tn2L", "PC", "PD", "Tn3L"]
+    pair_stack = ["TnR1", "IP1", "TnR2", "IP2", "TnR3"]
+    folds = ["N1", "N2", "N3"]
+    requests = [
+        ("ota_tail", ["PB", "PC", "PD", "IP1", "IP2"], round((left_end + middle) / 2, 2), None),
+        ("vss", ["S"] + iref_stack, None, "bottom"),
+        ("vss", iref_stack, right - 12.0, "bottom"),
+        ("iref", ["S", "N1", "N2", "N3", "N4"], None, "bottom"),
+        ("ota_tail", pair_stack, None, None),
+        ("vdd", ["S"] + vbp_stack, None, "top"),
+        ("vdd", vbp_stack, 12.0, "top"),
+        ("x1", ["IP1", "IP2"], None, "top"),
+        ("x2", ["IP1", "IP2"], None, "top"),
+        ("fold_n", ["IP1", "IP2"] + folds, None, None),
+        ("fold_p", ["IP1", "IP2"] + folds, None, None),
+        ("amp_n", ["S"], None, "over"),
+        ("amp_p", ["S"], None, "over"),
+        ("sense", ["S"], None, "over"),
+        ("vref", ["S"], None, "over"),
+        ("nsink", ["S"], None, "over"),
+        ("fold_n", ["S"] + folds, None, None),
+        ("fold_p", ["S"] + folds, None, None),
+        ("reference", ["S", "N3", "N4"], None, None),
+        ("pmos_feed", ["S", "N3", "N4"], None, None),
+        ("cmfb_tail", ["S", "N3", "N4"], None, None),
+        ("vcp", ["S", "N4"], lambda row: min(row.points["bottom", "vcp"]), None),
+        ("vbp", ["S", "PA", "PB", "PC", "PD"], lambda row: min(row.points["bottom", "vbp"]), None),
+        ("vbp", ["S", "PA", "PB", "PC", "PD"], lambda row: max(row.points["bottom", "vbp"]), None),
+        ("top_n", ["S", "PA"], None, None),
+        ("top_p", ["S", "PA"], None, None),
+        ("pmos_reference", ["S", "PC"], None, None),
+        ("sink_top", ["S", "PC"], None, None),
+        ("vcn", ["S"], None, None),
+        ("cmc", ["S"], None, None),
+        ("load_sense", ["S"], None, None),
+        ("load_reference", ["S"], None, None),
+    ]
+    columns = list(_metal3_columns(requests, rows))
+
+    # stacking
+    def stack(names, y):
+        for name in names:
+            bottom, top = rows[name].extent()
+            rows[name].y = y - bottom
+            y = rows[name].y + top + MOS_ROW_SPACE_UM
+        return y
+
+    for row in rows.values():
+        row.assign()
+    base = stack(iref_stack + ["S", "Tn1"], 1.0)
+    left_top, pair_top = stack(vbp_stack[1:], base), stack(pair_stack, base)
+    height = max(left_top, pair_top)
+    for row in rows.values():
+        row.draw(drawing, cell)
+
+    # wells
+    box(cell, "nwell", pmos_start - 1.0, cascodes.y - 1.0, cascodes.x1 + 1.0, rows["Tn1"].y - 1.8)
+    box(cell, "nwell", 0.26, rows["Tn1"].y - 1.8, left_end + 0.74, left_top)
+    box(cell, "nwell", middle - 0.74, rows["TnR1"].y - 1.8, pair_end + 0.74, pair_top)
+
+    # column wires and pins
+    pins = {}
+    for net, x, names, pin in columns:
+        edge = {"bottom": [0.7], "top": [height - 0.7]}.get(pin, [])
+        ys = [y for name in names for y in rows[name].landings(net)] + edge
+        if max(ys) > min(ys):
+            wire(cell, "m3", [(x, min(ys)), (x, max(ys))], 0.4)
+        if pin:
+            centre = edge[0] if edge else max(ys)
+            pins.setdefault(net, []).append(box(cell, "m3", x - 0.5, centre - 0.5, x + 0.5, centre + 0.5))
+    return cell, pins
 
 
 def draw_network(drawing, sizes):
