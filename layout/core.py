@@ -906,19 +906,27 @@ TRACK_PITCH_UM = 1.6
 DROP_WIDTH_UM = 0.5
 SPACE_UM = 0.21
 EDGE_UM = 2.0
+B1_WIDTH_UM = 3.0
 
 
-def drop_x(pin, bottom, taken):
-    """An x inside the pin where a metal4 drop down to bottom clears every metal4 shape already drawn."""
-    margin = DROP_WIDTH_UM / 2 + 0.1
-    for step in range(int(pin.width() / 0.1) + 1):
-        for x in (pin.center().x + step * 0.1, pin.center().x - step * 0.1):
-            if not pin.left + margin <= x <= pin.right - margin:
-                continue
-            lane = db.DBox(x - DROP_WIDTH_UM / 2 - SPACE_UM, bottom, x + DROP_WIDTH_UM / 2 + SPACE_UM, pin.bottom - SPACE_UM)
-            if not any(lane.overlaps(shape) for shape in taken):
-                return round(x, 3)
-    raise LayoutError(f"no clear metal4 lane under the pin at {pin}")
+def clear(shape, taken):
+    grown = shape.enlarged(SPACE_UM, SPACE_UM)
+    return not any(grown.overlaps(other) for other in taken)
+
+
+def drop(pin, bottom, taken, reach_um=40.0):
+    """The metal4 shapes that take a pin down to the channel: straight down if the lane is clear, else after a jog along the pin's row."""
+    centre = pin.center()
+    half = DROP_WIDTH_UM / 2
+    for step in range(int(reach_um / 0.1) + 1):
+        for x in (centre.x - step * 0.1, centre.x + step * 0.1):
+            x = round(x, 3)
+            pad = db.DBox(centre.x - PAD_UM / 2, centre.y - PAD_UM / 2, centre.x + PAD_UM / 2, centre.y + PAD_UM / 2)
+            jog = db.DBox(min(x, centre.x) - half, centre.y - half, max(x, centre.x) + half, centre.y + half)
+            lane = db.DBox(x - half, bottom - PAD_UM / 2, x + half, centre.y)
+            if all(clear(shape, taken) for shape in (jog, lane)) and clear(pad, taken):
+                return x, [pad, jog, lane]
+    raise LayoutError(f"no clear metal4 lane from the pin at {pin}")
 
 
 def draw_core(drawing):
@@ -938,29 +946,33 @@ def draw_core(drawing):
     taken = [polygon.bbox().to_dtype(drawing.layout.dbu) for polygon in metal4.each()]
 
     # channel
+    # Lower pins drop first, so a drop from higher up steps round their pads.
     track_y = {net: -EDGE_UM - TRACK_PITCH_UM * (index + 0.5) for index, net in enumerate(TRACKS)}
-    for net, y in track_y.items():
-        if net not in pins:
-            raise LayoutError(f"no block has a pin on {net}")
-        xs = []
-        for pin in pins[net]:
-            x = drop_x(pin, y, taken)
-            wire(core, "m4", [(x, pin.center().y), (x, y)], DROP_WIDTH_UM)
-            taken.append(db.DBox(x - PAD_UM / 2, y - PAD_UM / 2, x + PAD_UM / 2, pin.center().y + PAD_UM / 2))
-            via_stack(core, x, pin.center().y, "m3", "m4")
-            via_stack(core, x, y, "m4", "m5")
-            xs.append(x)
+    if missing := [net for net in TRACKS if net not in pins]:
+        raise LayoutError(f"no block has a pin on {', '.join(missing)}")
+    drops = {net: [] for net in TRACKS}
+    for net, pin in sorted(((net, pin) for net in TRACKS for pin in pins[net]), key=lambda item: item[1].bottom):
+        y = track_y[net]
+        x, shapes = drop(pin, y, taken)
+        wire(core, "m4", [(pin.center().x, pin.center().y), (x, pin.center().y), (x, y)], DROP_WIDTH_UM)
+        taken.extend(shapes)
+        via_stack(core, pin.center().x, pin.center().y, "m3", "m4")
+        via_stack(core, x, y, "m4", "m5")
+        drops[net].append(x)
+    for net, xs in drops.items():
+        y = track_y[net]
         left = -EDGE_UM if net in PORTS else min(xs)
         wire(core, "m5", [(left, y), (max(xs), y)], TRACK_WIDTH_UM)
         if net in PORTS:
             label(core, net, "m5", left + TRACK_WIDTH_UM / 2, y)
 
     # rf input
-    for pin in pins["b1"][:1]:
-        y = pin.center().y
-        wire(core, "m4", [(-EDGE_UM, y), (pin.center().x, y)], pin.height())
-        via_stack(core, pin.center().x, y, "m3", "m4")
-        label(core, "b1", "m4", -EDGE_UM + 0.5, y)
+    # metal5 runs over the q2 ring, clear of the metal4 drops, and is wide for a low inductance
+    pin = pins["b1"][0]
+    y = pin.center().y
+    wire(core, "m5", [(-EDGE_UM, y), (pin.center().x, y)], B1_WIDTH_UM)
+    via_stack(core, pin.center().x, y, "m3", "m5", 3, 3)
+    label(core, "b1", "m5", -EDGE_UM + 0.5, y)
     return core
 
 
