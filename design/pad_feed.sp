@@ -4,12 +4,12 @@
 .param feed_q=15
 .param feed_w=4.838e11
 .param pad_c=30f
-* line and stub tuned on the s11 bench at the three corners, with the coupling and q1 wiring inductance in place
-* The 44 ohm line gives the termination node a lower source impedance, which holds the junction voltage
+* line and stub tuned on the s11 bench at the three corners, with the extracted core and the drawn wiring inductance
+* The 30 ohm line gives the termination node a lower source impedance, which holds the junction voltage
 * steadier against rsil's 34 to 74.5 ohm spread at a small cost in S11.
-.param line_z=44 line_length=210u line_velocity=1.5e8
+.param line_z=30 line_length=250u line_velocity=1.5e8
 .param line_l={line_z*line_length/line_velocity} line_c={line_length/(line_z*line_velocity)}
-.param stub_l=49p
+.param stub_l=21p
 
 .subckt pad_feed rfin term vss
 

@@ -28,18 +28,18 @@ xcore vdd vss iref b1 b2 outp outn core
 * cap_cmim has no plate inductance, so it is taken from the kit's cap_rfcmim formulas for the 14.09 um plate:
 * lplate 5.46 ph and two feed sections lfeed of 5.88 ph (2 um feed) give 17.2 ph, the 2.17 ph skin section included.
 * The loss is set at q of 12, near the 0.82 ohm that rmim and rskin of the same model give at 77 ghz.
-Lwire_coupling coupled_plate coupled_feed 17.2p
-Rwire_coupling coupled_feed coupled 0.7 ; q of 12 at 77 ghz
+Lwire_coupling coupled_plate coupled_feed 18.1p
+Rwire_coupling coupled_feed coupled 0.73 ; q of 12 at 77 ghz
 
-* The base and emitter wiring of the q1 array is an inductance in series with it, not only a load, and extraction will not find it.
+* The wiring of the drawn q1 array is an inductance in series with it, and extraction gives capacitance only.
 * The rf current is the same in every series element of the q1 loop, so the emitter wiring sits here after the base wiring.
-Lwire_base coupled wire_base 15p
-Rwire_base wire_base base_array 0.6 ; q of 12 at 77 ghz
-Lwire_emitter base_array wire_emitter 10p
+* Both are taken from the drawn lengths (the design notes on the layout have the calculation).
+Lwire_base coupled wire_base 2p
+Rwire_base wire_base wire_emitter_start 0.08 ; q of 12 at 77 ghz
+Lwire_emitter wire_emitter_start wire_emitter 10p
 Rwire_emitter wire_emitter b1 0.4 ; q of 12 at 77 ghz
 Cwire_term term vss 10f ; rf routing
 Cwire_plate term vss 3f ; coupling bottom plate, 1% of its value
-Cwire_base base_array vss 4f ; array base wiring
 Cwire_outp outp vss 20f ; output routing to the monitor
 Cwire_outn outn vss 20f ; output routing to the monitor
 Cwire_iref iref vss 20f ; reference routing

@@ -896,7 +896,6 @@ def write_block(drawing, name, out):
 
 # core assembly
 # The blocks sit in a row over a channel of metal5 tracks, one a net, and each pin drops to its track on metal4.
-# b1 is the rf input, so it takes a short straight run from the left edge to the rectifier instead.
 PORTS = ["vdd", "vss", "iref", "b1", "b2", "outp", "outn"]
 ROW = ["rectifier", "network", "amplifier"]
 BLOCK_GAP_UM = 6.0
@@ -906,7 +905,6 @@ TRACK_PITCH_UM = 1.6
 DROP_WIDTH_UM = 0.5
 SPACE_UM = 0.21
 EDGE_UM = 2.0
-B1_WIDTH_UM = 3.0
 
 
 def clear(shape, taken):
@@ -967,12 +965,14 @@ def draw_core(drawing):
             label(core, net, "m5", left + TRACK_WIDTH_UM / 2, y)
 
     # rf input
-    # metal5 runs over the q2 ring, clear of the metal4 drops, and is wide for a low inductance
+    # The coupling capacitor of the level above sits over the q1 block, so b1 is a metal5 landing of its bottom
+    # plate's size there rather than a run to the edge, which would add some 25 ph to the q1 loop.
     pin = pins["b1"][0]
-    y = pin.center().y
-    wire(core, "m5", [(-EDGE_UM, y), (pin.center().x, y)], B1_WIDTH_UM)
-    via_stack(core, pin.center().x, y, "m3", "m5", 3, 3)
-    label(core, "b1", "m5", -EDGE_UM + 0.5, y)
+    landing = sizes["top_coupling_w"] / 2 + 0.6
+    centre = pin.center()
+    box(core, "m5", centre.x - landing, centre.y - landing, centre.x + landing, centre.y + landing)
+    via_stack(core, centre.x, centre.y, "m3", "m5", 3, 3)
+    label(core, "b1", "m5", centre.x, centre.y)
     return core
 
 
