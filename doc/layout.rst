@@ -109,5 +109,5 @@ The input network was retuned on the extracted core with these values: coupling 
 Layout fault
 ------------
 
-tests/faults/b1_landing_width.patch draws the b1 landing with the plate width as its half width.
-The landing then covers four times the area over the e1 plane, the added capacitance across the Q1 junction detunes the input, and the s11 row fails at slow_cold.
+tests/faults/b1_landing_size.patch sizes the b1 landing from the filter_2 plate instead of the coupling capacitor, as a key copied from the filter code would.
+The landing then covers five times the area over the e1 plane, b1 carries 65 fF of wiring capacitance instead of 40 fF, and the s11 row fails at slow_cold and fast_hot (−7.24 dB at slow_cold, `signoff sim signoff/sigil_watch.toml s11` on a patched copy).
