@@ -32,6 +32,8 @@ size: venv
 
 layout: venv
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PY) layout/core.py
+	signoff extract signoff/sigil_core.toml core
+	$(PY) tools/merge_fingers.py
 
 law: venv
 	$(PY) tools/sweep.py law --jobs '$(JOBS)'
