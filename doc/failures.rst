@@ -127,3 +127,36 @@ Law fit off at the bottom of the range
 Refitted on the new circuit, the law missed the level at −20 dBm by −0.29 dB, with an rms residual of 0.37 mV (`make law`, typical).
 The fit minimised the error in volts, so the readings of a few millivolts at the bottom of the range weighed almost nothing against the hundreds at the top.
 The fit now minimises the error relative to each reading, which weighs every level alike in input-referred dB, and its worst error over the same runs is 0.048 dB.
+
+Input match lost on the extracted core
+--------------------------------------
+
+With the drawn core in place, S11 was −5.3, −5.1 and −5.6 dB and the loss from the pad to Q1's junction 1.8, 3.2 and 0.5 dB at typical, slow_cold and fast_hot (`signoff sim signoff/sigil_watch.toml s11`, three corners, b1 brought in on a 3 µm Metal5 run from the core's edge).
+The drawn Q1 array puts about 40 fF of wiring capacitance on b1, 22 fF of it to e1 across the junction, against the 4 fF of the estimate.
+The run from the edge to the Q1 block was 37 µm long, which adds about 26 pH, and the Q1 branch then sat at its series resonance at 77 GHz.
+No retuning of the stub and the coupling capacitor with that run in place reached −8 dB at typical.
+b1 now lands under the coupling capacitor, over the Q1 block, so the base wiring inside the core is about 2 pH.
+The input network was retuned on the extracted core: coupling capacitor 0.37 pF, feed line 30 Ω and 250 µm, stub 21 pH.
+S11 is then −12.2, −10.5 and −11.8 dB, and the loss 0.26, 1.43 and −0.47 dB (same command).
+
+Extracted core too slow to simulate
+-----------------------------------
+
+Magic extracts every MOS finger as its own device and keeps the shorted dummies, so the core's netlist held 286 MOS and 100 HBTs against the schematic's 104 and 64.
+The first 10 ns of detect at typical took 3.8 ms a timepoint, against 2.0 to 2.2 ms in the schematic's whole detect runs, and flat took 1565 s at typical against 379 to 587 s before (ngspice alone on the deck that `signoff sim signoff/sigil_watch.toml detect` wrote, cut to 10 ns, and `signoff sim ... flat`).
+Dropping only the dummies took the same 10 ns run from 4.2 to 3.0 ms a timepoint, both with six other runs on the machine.
+tools/merge_fingers.py, run by `make layout`, now joins the fingers of each MOS back into the schematic's device, keeps the separately instanced unit sinks and HBTs as they are, drops the shorted dummies and keeps every capacitance, and the whole-detector sign-off simulates that netlist.
+The same 10 ns run takes 2.0 ms a timepoint with it.
+
+Channel drop blocked by a higher pin
+------------------------------------
+
+The first core assembly stopped with "no clear metal4 lane under the pin" at the rectifier's e2 pin, because the Metal4 drop from the e1 pin above it had taken the same lane.
+Pins now drop in order from the lowest up, and a drop whose lane is taken steps along its pin's row on Metal4 until it finds a clear one.
+
+Circuit faults that missed the drawn core
+-----------------------------------------
+
+The two circuit faults patched design/core.sp and design/bias.sp only, while the whole-detector sign-off now simulates the drawn core, so the patched circuit was never the one simulated and only LVS would have seen the change.
+Each of them now carries the same slip into layout/core.py, as a slip made in the design before the core was drawn would be, and the fault's build runs `make layout`.
+The offset_nominal row then reads 4.0 mV at slow_cold with the balance fault, and the startup row finds no settling with the bias fault (`signoff sim` on a patched copy, three corners).

@@ -2,15 +2,23 @@
 """Draw the sigil-watch core for the SG13G2 kit into build/gds/core.gds (make layout)."""
 
 import argparse
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_PYTHON = KIT / "libs.tech/klayout/python"
 sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes
+# them, so two runs at once (planted faults build in parallel) race; each run takes a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="kit-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
