@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reading the specification, the plan and the kit's model files and by hand calculation.
 A second review of the plan added S1 to S3, and a review of the first whole circuit added T1 to T7.
+S1, T2 and T6 give figures of the extracted core, and the other rows those of the schematic in the run that they name; the README gives every sign-off row on the extracted core.
 Each finding is listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
 Figures name the run that made them.
 
@@ -73,9 +74,9 @@ Figures name the run that made them.
    * - S1
      - No simulation held the series inductance of the RF wiring to Q1's array, which alone can raise the junction voltage by about 2 dB and detune the match.
      - high
-     - Estimated wiring of 15 pH in the base and 10 pH in the emitter path, each at Q 12, and the coupling capacitor's own 17.2 pH (see T2), is part of the top level and the rectifier, so every RF bench has it; the stub was sized with it in place. The values are to be replaced from the layout.
-     - s11 row and pad_loss row at every corner, detect and flat.
-     - Fixed with estimates. S11 and pad loss are met at every corner with the wiring in place (.ci/run on a clean clone of a11c22f); the values await the layout.
+     - The wiring is an estimated wire load at the top level, at Q 12, taken from the drawn lengths: 2 pH of base wiring from the b1 landing over the Q1 block, 10 pH of emitter wiring to filter_1, and the coupling capacitor's own 18.0 pH from the kit's RF MIM formulas ("Core layout", section "Wiring inductance of the Q1 loop"). The input network was retuned on the extracted core with these in place.
+     - s11 and pad_loss rows at every corner, detect and flat, on the extracted core.
+     - Fixed. S11 −12.20, −10.50 and −11.76 dB and pad_loss 0.26, 1.43 and −0.47 dB at typical, slow_cold and fast_hot (.ci/run on a clean clone of @RUN@).
    * - S2
      - Equal feedback resistors draw the same current from emitters with 10 and 30 µA sinks, an offset of about 1.9 mV that moves with the corner.
      - medium
@@ -97,9 +98,9 @@ Figures name the run that made them.
    * - T2
      - The coupling capacitor's plate and feed inductance (about 20 pH) and the drawn array's wiring were in no bench, and S11 failed with them.
      - high
-     - The coupling capacitor stays cap_cmim at 0.3 pF, with its 17.2 pH and 0.7 Ω from the kit's RF MIM formulas as a wire load; the feed line and stub were retuned with it in place. The drawn inductances wait for the layout.
-     - s11 and pad_loss rows at every corner with the estimates in place.
-     - Met with the estimates. S11 −12.19, −10.65 and −10.44 dB, pad_loss −0.02, 1.27 and −0.99 dB (.ci/run on a clean clone of a11c22f). The values from the drawn core are open with the layout (sigil_core in signoff/pending).
+     - The coupling capacitor stays cap_cmim, now 0.37 pF, with its plate and feed inductance from the kit's RF MIM formulas as a wire load. Q1 is drawn as a compact 4 × 4 block at the centre of the array with Q2 in a ring around it, filter_1 against its emitters, and b1 as a landing over the Q1 block under the coupling capacitor. The inductances were recomputed from the drawn lengths, and the feed line (30 Ω, 250 µm) and stub (21 pH) retuned on the extracted core.
+     - s11 and pad_loss rows at every corner, first with the estimates and then on the extracted core with the drawn values; the planted layout fault tests/faults/b1_landing_size.patch.
+     - Fixed. With the estimates, S11 −12.19, −10.65 and −10.44 dB (.ci/run on a clean clone of a11c22f). On the extracted core, S11 −12.20, −10.50 and −11.76 dB and pad_loss 0.26, 1.43 and −0.47 dB (.ci/run on a clean clone of @RUN@). A first drawing with b1 run in from the core's edge gave S11 of −5.1 to −5.6 dB ("Design failures", section "Input match lost on the extracted core").
    * - T3
      - The locked corners paired the resistor skew with the temperature so that rsil stayed near 50 Ω, and the pad loss failed at the real cold extreme.
      - high
@@ -121,9 +122,9 @@ Figures name the run that made them.
    * - T6
      - detect and flat took three times their CPU budget, because each level dwelt 160 ns for a closed-loop time constant near 25 ns.
      - medium
-     - A dwell of 20 ns at zero RF and 80 ns a level in detect, and of 100 ns on the first carrier and 50 ns on each later one in flat.
+     - A dwell of 20 ns at zero RF and 80 ns a level in detect, and of 100 ns on the first carrier and 50 ns on each later one in flat. The extracted core is simulated with its MOS fingers joined into the schematic's devices and its shorted dummies dropped, every capacitance kept.
      - CI's time; each cut against a run of the same circuit at typical with the old dwells (`signoff sim signoff/sigil_watch.toml detect --corner typical --at zero_dwell=40n --at dwell=160n`, and flat with first=320n and dwell=160n).
-     - Over the plan's budget and listed in signoff/pending. detect 15 to 17 min a corner, flat 6.3 to 7.5 min, CI 18 min (.ci/run on a clean clone of a11c22f); the clean-clone runs of 1fc6fae and 41be577 took up to 23 and 9.8 min and 24 min. The cuts read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat at typical.
+     - Over the plan's budget and listed in signoff/pending. @CPU_REVIEW@ The cuts read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat at typical (schematic).
    * - T7
      - tools/sim.py ran every corner at 1.2 V with a corner table of its own, printed no reading, and passed bad arguments to ngspice.
      - low

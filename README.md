@@ -7,7 +7,7 @@ It takes −20 to +5 dBm at 72 to 82 GHz, runs from one 1.08 to 1.32 V supply ov
 ```
  rfin ─ pad ─ feed line ─┬─ rsil 50 Ω ─ vss
                          ├─ stub (shunt L) ─ vss
-                         └─ cap_cmim 0.3 pF ─ plate and wiring L ─ b1 ─ Q1 array (16 units) ─ e1 ─ 16 unit sinks, 0.7 pF
+                         └─ cap_cmim 0.37 pF ─ plate and wiring L ─ b1 ─ Q1 array (16 units) ─ e1 ─ 16 unit sinks, 0.7 pF
  vdd ─ divider ─ vbb ─┬─ rb1 ─ b1
                       └─ rb2 ─ b2 ─ Q2 array (48 units) ─ e2 ─ 48 unit sinks, 2.1 pF
  e1 ─ R1 ∥ C1 ─ x1 ─┐                      ┌─ 500 Ω ─ outp   (R2 ∥ Cf from outp back to x2)
@@ -18,45 +18,33 @@ It takes −20 to +5 dBm at 72 to 82 GHz, runs from one 1.08 to 1.32 V supply ov
 ```
 
 R1 and R2 are 300 kΩ, and C1 and Cf are both 1 pF, so the gain from the emitters to the output is R2/R1 at every frequency and the loop alone sets the settling.
-The differential loop gain is 33 to 35 dB, which holds the gain at 0.971 to 0.976 over the corners (loops and offset benches in the clean-clone run of a11c22f named below).
+The differential loop gain is 33 to 35 dB, which holds the gain at 0.971 to 0.976 over the corners (loops and offset benches in the clean-clone run of a11c22f, on the schematic).
+
+The core (rectifier, bias, OTA, CMFB and the feedback network) is drawn by layout/core.py, and the sign-off simulates it extracted.
+The pad, feed line, termination, base network and coupling capacitor stay at the top level, with the series inductance of the Q1 loop as an estimated wire load taken from the drawn lengths.
+doc/layout.rst describes the floorplan, the matching and the inductance estimate.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of a11c22f, whose sign-off is `signoff run signoff/sigil_watch.toml` on the schematic with estimated wire loads.
-The clean-clone runs of the later commits, up to the last, gave the same sign-off figures.
+The figures below come from `.ci/run` on a clean clone of @RUN@, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C) and fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C).
 The resistor skew is paired against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot.
+The corner columns are the extracted core's, and the last figure column gives the worst corner of the schematic with estimated wire loads, from the clean-clone run of a11c22f.
 
-| row | limit | typical | slow_cold | fast_hot | state |
-|---|---|---|---|---|---|
-| conformance, −20 to +5 dBm | ≤ 2 dB | 0.059 | 1.152 | 0.496 | met |
-| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.057 | 1.152 | 0.496 | missed at slow_cold (stretch), pending |
-| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 8.396 | | | met |
-| function, smallest step of outp − outn | ≥ 2 mV | 8.124 | 7.689 | 7.820 | met |
-| s11, 72 to 82 GHz | ≤ −8 dB | −12.19 | −10.65 | −10.44 | met |
-| s11_stretch | ≤ −12 dB | −12.19 | −10.65 | −10.44 | missed at slow_cold and fast_hot (stretch), pending |
-| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 0.411 | 0.135 | 0.708 | met |
-| offset, 3σ of 30 samples at the emitters | ±4 mV | 3.06 | | | met |
-| pm_dm | ≥ 50° | 87.2 | 87.3 | 87.1 | met |
-| pm_cm | ≥ 50° | 75.2 | 74.9 | 75.6 | met |
-| power at 1.2 V | ≤ 240 µW | 201.1 | | | met |
-| startup | ≤ 20 µs | 0.80 | 0.73 | 0.76 | met |
-| model, Verilog-A against the transistors | ≤ 1 dB | | | | not built, pending |
-| iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.880 | 0.710 | 1.061 | met |
-| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | −0.02 | 1.27 | −0.99 | met |
-| offset_nominal, without mismatch | ±1 mV | −0.004 | −0.003 | −0.007 | met |
-| offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.04 | | | met |
+| row | limit | typical | slow_cold | fast_hot | schematic, worst | state |
+|---|---|---|---|---|---|---|
+@TABLE@
 
-The last four rows are the project's own.
-The run ends SIGNOFF OPEN, because the model row, the drawn core and the stretch rows are open, and signoff/pending lists them with every other open item.
-Every row has 20% of margin against its limit except power, at 16%, which the input pair's 20 µA buys for the loop gain.
-Conformance at slow_cold is set by the termination, whose 34 Ω lowers the voltage at the junction by 1.3 dB from typical.
-Every MOS carries the junction areas and perimeters that the kit's sg13_lv wrappers compute from its width and finger count, because the netlists pass no as, ad, ps or pd.
+The rows from iref_headroom down are the project's own, and pm_dm on the core alone is the row of signoff/sigil_core.toml, whose DRC and LVS are clean.
+The runs end SIGNOFF PASS for the core and SIGNOFF OPEN for the whole detector, because the model row and the stretch rows are open, and signoff/pending lists them with every other open item.
+Every binding row has 20% of margin against its limit except power, at 17%, which the input pair's 20 µA buys for the loop gain, and pad_loss, a project row, at 28%.
+Conformance at slow_cold is set by the termination, whose 34 Ω lowers the voltage at the junction by about 1.2 dB from typical.
 
 The offset is referred to the emitters through the gain measured in each sample, by a second operating point with 0.4 µA into e1.
-The planted faults tests/faults/balance_on_e1.patch and tests/faults/startup_dead_bias.patch are caught by the offset_nominal and startup rows in the same run.
+The planted faults tests/faults/balance_on_e1.patch, tests/faults/startup_dead_bias.patch and tests/faults/b1_landing_size.patch are caught by the offset_nominal, startup and s11 rows in the same run.
+The first two are circuit slips carried into the layout script, and the third is a layout slip.
 
-`make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the circuit of a11c22f) gives the input-referred error budget:
+`make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gives the input-referred error budget:
 
 | item | figure |
 |---|---|
@@ -91,7 +79,7 @@ Two commands set up the work and run it:
 CORNER is typical, slow (slow_cold) or fast (fast_hot), and every target runs its benches through `signoff sim` at the locked corners.
 Each argument is checked before anything runs, and a run at other settings gets its own folder under build/sim.
 `make sim` prints the settings simulated, the reading against the applied level, the output at zero RF and at the level, and the drift over the last fifth of the dwell.
-`make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast` runs the match, and `make budget` prints the input-referred error budget.
+`make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make layout` draws the core into build/gds/core.gds and writes its extracted netlists under build/extracted, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast` runs the match, and `make budget` prints the input-referred error budget.
 `.ci/run` is the whole check.
 
 ## Tools
@@ -100,23 +88,24 @@ Each argument is checked before anything runs, and a run at other settings gets 
 |---|---|
 | ngspice 45 | every bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models |
-| Python 3.11 | the measurement package in a venv (NumPy, SciPy, scikit-rf, pytest, Matplotlib) |
+| Python 3.11 | the measurement package in a venv (NumPy, SciPy, scikit-rf, pytest, Matplotlib), and the layout script with KLayout's Python module and psutil |
+| Magic and Netgen | extraction and LVS, through `signoff extract` and `signoff run` |
 | signoff | the project's sign-off |
 
-`signoff run signoff/sigil_watch.toml` is the sign-off.
+`signoff run signoff/sigil_core.toml` and `signoff run signoff/sigil_watch.toml` are the sign-off, and `make signoff` runs both after `make layout`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
 
 ## Simulation time
 
-The transient benches integrate the 77 GHz carrier at 12 points a cycle, which costs 2.0 to 2.2 ms a timepoint of the whole circuit on one thread.
-detect dwells 20 ns at zero RF and 80 ns at each level, and took 15 to 17 min a corner (910 to 1035 s of transient) in the clean-clone run of a11c22f, and up to 23 min in the later ones.
-flat dwells 100 ns on the first carrier and 50 ns on each later one, and took 6.3 to 7.5 min a corner, and up to 9.8 min in the later runs.
+The transient benches integrate the 77 GHz carrier at 12 points a cycle on one thread.
+detect dwells 20 ns at zero RF and 80 ns at each level, and flat 100 ns on the first carrier and 50 ns on each later one.
+Against runs of the same circuit at typical with 160 ns a level (detect) and 320 ns plus 160 ns a carrier (flat), the shorter dwells read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat (schematic, a11c22f).
+Magic extracts every MOS finger as a device of its own, which made a timepoint of the whole circuit cost 3.8 ms against 2.0 to 2.2 ms on the schematic.
+`make layout` therefore joins the fingers back into the schematic's devices and drops the shorted dummies (tools/merge_fingers.py), keeping every extracted capacitance, and the whole-detector sign-off simulates that netlist.
+@CPU@
 Both are over the plan's 10 and 6 min, and signoff/pending lists them.
-Against runs of the same circuit at typical with 160 ns a level (detect) and 320 ns plus 160 ns a carrier (flat), the shorter dwells read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat, which moves the flatness figure by 0.007 dB.
-The whole `.ci/run` on a clean clone took 18 min (1101 s) on 8 cores for a11c22f, and 23 and 24 min (1355 and 1461 s) for 1fc6fae and 41be577.
-These times come from those runs, detect and flat at all three corners.
 
 ## Documents
 
-The design review table and the notes on design failures are kept under doc/.
+The design review table, the notes on design failures and the notes on the core's layout are kept under doc/.
