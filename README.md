@@ -26,19 +26,39 @@ doc/layout.rst describes the floorplan, the matching and the inductance estimate
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of @RUN@, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
+The figures below come from `.ci/run` on a clean clone of c8747dc, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C) and fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C).
 The resistor skew is paired against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot.
 The corner columns are the extracted core's, and the last figure column gives the worst corner of the schematic with estimated wire loads, from the clean-clone run of a11c22f.
 
 | row | limit | typical | slow_cold | fast_hot | schematic, worst | state |
 |---|---|---|---|---|---|---|
-@TABLE@
+| conformance, −20 to +5 dBm | ≤ 2 dB | 0.093 | 1.011 | 0.352 | 1.152 | met |
+| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.093 | 1.011 | 0.274 | 1.152 | missed at slow_cold (stretch), pending |
+| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 7.857 |  |  | 8.396 | met |
+| function, smallest step of outp − outn | ≥ 2 mV | 7.545 | 7.094 | 7.094 | 7.689 | met |
+| s11, 72 to 82 GHz | ≤ −8 dB | −12.20 | −10.50 | −11.76 | −10.44 | met |
+| s11_stretch | ≤ −12 dB | −12.20 | −10.50 | −11.76 | −10.44 | missed at slow_cold and fast_hot (stretch), pending |
+| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 0.353 | 0.467 | 0.990 | 0.708 | met |
+| offset, 3σ of 30 samples at the emitters | ±4 mV | 2.89 |  |  | 3.06 | met |
+| pm_dm | ≥ 50° | 86.3 | 86.4 | 86.2 | 87.1 | met |
+| pm_cm | ≥ 50° | 77.0 | 76.6 | 77.7 | 74.9 | met |
+| power at 1.2 V | ≤ 240 µW | 200.0 |  |  | 201.1 | met |
+| startup | ≤ 20 µs | 1.06 | 1.02 | 0.97 | 0.80 | met |
+| model, Verilog-A against the transistors | ≤ 1 dB |  |  |  |  | not built, pending |
+| iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.880 | 0.710 | 1.060 | 0.710 | met |
+| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.26 | 1.43 | −0.47 | 1.27 | met |
+| offset_nominal, without mismatch | ±1 mV | 0.0003 | 0.0008 | −0.0008 | −0.007 | met |
+| offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.30 |  |  | 3.04 | met |
+| pm_dm, core alone (sigil_core) | ≥ 50° | 85.8 | 85.9 | 85.8 | | met |
 
-The rows from iref_headroom down are the project's own, and pm_dm on the core alone is the row of signoff/sigil_core.toml, whose DRC and LVS are clean.
+iref_headroom, pad_loss, offset_nominal and offset_100 are the project's own rows.
+The last row is the locked row of signoff/sigil_core.toml, which also holds the core's DRC (no errors), LVS (a match) and extraction.
 The runs end SIGNOFF PASS for the core and SIGNOFF OPEN for the whole detector, because the model row and the stretch rows are open, and signoff/pending lists them with every other open item.
-Every binding row has 20% of margin against its limit except power, at 17%, which the input pair's 20 µA buys for the loop gain, and pad_loss, a project row, at 28%.
-Conformance at slow_cold is set by the termination, whose 34 Ω lowers the voltage at the junction by about 1.2 dB from typical.
+Every binding row has 20% of margin against its limit except power, at 17%, which the input pair's 20 µA buys for the loop gain.
+The project's own offset_100 has 18%, because its 100 samples give a 3σ of 3.30 mV where the offset row's 30 give 2.89 mV.
+Conformance at slow_cold is set by the termination, whose 34 Ω lowers the voltage at the junction by about 1.2 dB from typical, and misses the stretch row by 0.011 dB.
+The law was refitted on the extracted core (`make law`, typical), with a worst fit error of 0.058 dB.
 
 The offset is referred to the emitters through the gain measured in each sample, by a second operating point with 0.4 µA into e1.
 The planted faults tests/faults/balance_on_e1.patch, tests/faults/startup_dead_bias.patch and tests/faults/b1_landing_size.patch are caught by the offset_nominal, startup and s11 rows in the same run.
@@ -103,7 +123,8 @@ detect dwells 20 ns at zero RF and 80 ns at each level, and flat 100 ns on the f
 Against runs of the same circuit at typical with 160 ns a level (detect) and 320 ns plus 160 ns a carrier (flat), the shorter dwells read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat (schematic, a11c22f).
 Magic extracts every MOS finger as a device of its own, which made a timepoint of the whole circuit cost 3.8 ms against 2.0 to 2.2 ms on the schematic.
 `make layout` therefore joins the fingers back into the schematic's devices and drops the shorted dummies (tools/merge_fingers.py), keeping every extracted capacitance, and the whole-detector sign-off simulates that netlist.
-@CPU@
+detect took 19.5 to 22.6 min a corner (1167 to 1358 s of transient, 2.5 to 2.9 ms a timepoint) and flat 8.3 to 9.9 min (498 to 591 s) in the clean-clone run of c8747dc, whose whole `.ci/run` took 25 min (1505 s) on 8 cores with the layout, both sign-offs and the tests.
+The clean-clone run of 3c4f3b0, on the same netlist before the law was refitted, gave 18.8 to 21.5 min and 7.5 to 8.8 min.
 Both are over the plan's 10 and 6 min, and signoff/pending lists them.
 
 ## Documents
