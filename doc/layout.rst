@@ -46,6 +46,13 @@ Matching
 The filters sit east of the HBT array, filter_1 level with the Q1 block.
 LVS drops the shorted dummies, so the schematics hold none.
 
+Extracted netlist
+-----------------
+
+Magic extracts every MOS finger as a device of its own and keeps the dummies, which doubled the cost of a timepoint of the whole detector.
+`make layout` therefore runs tools/merge_fingers.py on Magic's netlist of `signoff extract`: the fingers of each MOS are joined back into the schematic's device, the separately instanced unit sinks and HBTs stay as they are, the shorted dummies are dropped, and every wiring capacitance is kept.
+Both configurations name the result as the core's extracted netlist, so the pex check of signoff/sigil_core.toml matches it against the schematic and against Magic's capacitance, and every row of both runs simulates it.
+
 Wiring inductance of the Q1 loop
 --------------------------------
 
