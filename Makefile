@@ -32,7 +32,7 @@ size: venv
 
 layout: venv
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PY) layout/core.py
-	signoff extract signoff/sigil_core.toml core
+	signoff extract -D merged= signoff/sigil_core.toml core
 	$(PY) tools/merge_fingers.py
 
 law: venv
