@@ -76,7 +76,7 @@ Figures name the run that made them.
      - high
      - The wiring is an estimated wire load at the top level, at Q 12, taken from the drawn lengths: 2 pH of base wiring from the b1 landing over the Q1 block, 10 pH of emitter wiring to filter_1, and the coupling capacitor's own 18.0 pH from the kit's RF MIM formulas ("Core layout", section "Wiring inductance of the Q1 loop"). The input network was retuned on the extracted core with these in place.
      - s11 and pad_loss rows at every corner, detect and flat, on the extracted core.
-     - Fixed. S11 −12.20, −10.50 and −11.76 dB and pad_loss 0.26, 1.43 and −0.47 dB at typical, slow_cold and fast_hot (.ci/run on a clean clone of c8747dc).
+     - Fixed. S11 −12.20, −10.50 and −11.76 dB and pad_loss 0.26, 1.43 and −0.47 dB at typical, slow_cold and fast_hot (.ci/run on a clean clone of 759f38a).
    * - S2
      - Equal feedback resistors draw the same current from emitters with 10 and 30 µA sinks, an offset of about 1.9 mV that moves with the corner.
      - medium
@@ -100,7 +100,7 @@ Figures name the run that made them.
      - high
      - The coupling capacitor stays cap_cmim, now 0.37 pF, with its plate and feed inductance from the kit's RF MIM formulas as a wire load. Q1 is drawn as a compact 4 × 4 block at the centre of the array with Q2 in a ring around it, filter_1 against its emitters, and b1 as a landing over the Q1 block under the coupling capacitor. The inductances were recomputed from the drawn lengths, and the feed line (30 Ω, 250 µm) and stub (21 pH) retuned on the extracted core.
      - s11 and pad_loss rows at every corner, first with the estimates and then on the extracted core with the drawn values; the planted layout fault tests/faults/b1_landing_size.patch.
-     - Fixed. With the estimates, S11 −12.19, −10.65 and −10.44 dB (.ci/run on a clean clone of a11c22f). On the extracted core, S11 −12.20, −10.50 and −11.76 dB and pad_loss 0.26, 1.43 and −0.47 dB (.ci/run on a clean clone of c8747dc). A first drawing with b1 run in from the core's edge gave S11 of −5.1 to −5.6 dB ("Design failures", section "Input match lost on the extracted core").
+     - Fixed. With the estimates, S11 −12.19, −10.65 and −10.44 dB (.ci/run on a clean clone of a11c22f). On the extracted core, S11 −12.20, −10.50 and −11.76 dB and pad_loss 0.26, 1.43 and −0.47 dB (.ci/run on a clean clone of 759f38a). A first drawing with b1 run in from the core's edge gave S11 of −5.1 to −5.6 dB ("Design failures", section "Input match lost on the extracted core").
    * - T3
      - The locked corners paired the resistor skew with the temperature so that rsil stayed near 50 Ω, and the pad loss failed at the real cold extreme.
      - high
@@ -124,7 +124,7 @@ Figures name the run that made them.
      - medium
      - A dwell of 20 ns at zero RF and 80 ns a level in detect, and of 100 ns on the first carrier and 50 ns on each later one in flat. The extracted core is simulated with its MOS fingers joined into the schematic's devices and its shorted dummies dropped, every capacitance kept.
      - CI's time; each cut against a run of the same circuit at typical with the old dwells (`signoff sim signoff/sigil_watch.toml detect --corner typical --at zero_dwell=40n --at dwell=160n`, and flat with first=320n and dwell=160n).
-     - Over the plan's budget and listed in signoff/pending. On the extracted core, detect took 19.5 to 22.6 min a corner, flat 8.3 to 9.9 min and the whole CI 25 min (.ci/run on a clean clone of c8747dc); Magic's finger-by-finger netlist had cost 3.8 ms a timepoint against 2.0 ms after the fingers were joined. The cuts read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat at typical (schematic).
+     - Over the plan's budget and listed in signoff/pending. On the extracted core, detect took 18.1 to 20.9 min a corner, flat 8.0 to 9.4 min and the whole CI 23 min (.ci/run on a clean clone of 759f38a), and up to 22.6, 9.9 and 25 min in the runs of 3c4f3b0 and c8747dc; Magic's finger-by-finger netlist had cost 3.8 ms a timepoint against 2.0 ms after the fingers were joined. The cuts read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat at typical (schematic).
    * - T7
      - tools/sim.py ran every corner at 1.2 V with a corner table of its own, printed no reading, and passed bad arguments to ngspice.
      - low

@@ -26,7 +26,7 @@ doc/layout.rst describes the floorplan, the matching and the inductance estimate
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of c8747dc, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
+The figures below come from `.ci/run` on a clean clone of 759f38a, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C) and fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C).
 The resistor skew is paired against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot.
 The corner columns are the extracted core's, and the last figure column gives the worst corner of the schematic with estimated wire loads, from the clean-clone run of a11c22f.
@@ -50,7 +50,7 @@ The corner columns are the extracted core's, and the last figure column gives th
 | pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.26 | 1.43 | −0.47 | 1.27 | met |
 | offset_nominal, without mismatch | ±1 mV | 0.0003 | 0.0008 | −0.0008 | −0.007 | met |
 | offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.30 |  |  | 3.04 | met |
-| pm_dm, core alone (sigil_core) | ≥ 50° | 85.8 | 85.9 | 85.8 | | met |
+| pm_dm, core alone (sigil_core) | ≥ 50° | 86.2 | 86.3 | 86.2 | | met |
 
 iref_headroom, pad_loss, offset_nominal and offset_100 are the project's own rows.
 The last row is the locked row of signoff/sigil_core.toml, which also holds the core's DRC (no errors), LVS (a match) and extraction.
@@ -123,8 +123,8 @@ detect dwells 20 ns at zero RF and 80 ns at each level, and flat 100 ns on the f
 Against runs of the same circuit at typical with 160 ns a level (detect) and 320 ns plus 160 ns a carrier (flat), the shorter dwells read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat (schematic, a11c22f).
 Magic extracts every MOS finger as a device of its own, which made a timepoint of the whole circuit cost 3.8 ms against 2.0 to 2.2 ms on the schematic.
 `make layout` therefore joins the fingers back into the schematic's devices and drops the shorted dummies (tools/merge_fingers.py), keeping every extracted capacitance, and the whole-detector sign-off simulates that netlist.
-detect took 19.5 to 22.6 min a corner (1167 to 1358 s of transient, 2.5 to 2.9 ms a timepoint) and flat 8.3 to 9.9 min (498 to 591 s) in the clean-clone run of c8747dc, whose whole `.ci/run` took 25 min (1505 s) on 8 cores with the layout, both sign-offs and the tests.
-The clean-clone run of 3c4f3b0, on the same netlist before the law was refitted, gave 18.8 to 21.5 min and 7.5 to 8.8 min.
+detect took 18.1 to 20.9 min a corner (1087 to 1252 s of transient, 2.4 to 2.7 ms a timepoint) and flat 8.0 to 9.4 min (482 to 567 s) in the clean-clone run of 759f38a, whose whole `.ci/run` took 23 min (1386 s) on 8 cores with the layout, both sign-offs and the tests.
+The clean-clone runs of 3c4f3b0 and c8747dc, on the same joined-finger netlist, gave up to 22.6 min for detect, 9.9 min for flat and 25 min for the whole run.
 Both are over the plan's 10 and 6 min, and signoff/pending lists them.
 
 ## Documents
