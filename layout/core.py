@@ -924,14 +924,15 @@ def drop(pin, bottom, taken, reach_um=40.0):
     """The metal4 shapes that take a pin down to the channel: straight down if the lane is clear, else after a jog along the pin's row."""
     centre = pin.center()
     half = DROP_WIDTH_UM / 2
-    for step in range(int(reach_um / 0.1) + 1):
-        for x in (centre.x - step * 0.1, centre.x + step * 0.1):
-            x = round(x, 3)
-            pad = db.DBox(centre.x - PAD_UM / 2, centre.y - PAD_UM / 2, centre.x + PAD_UM / 2, centre.y + PAD_UM / 2)
-            jog = db.DBox(min(x, centre.x) - half, centre.y - half, max(x, centre.x) + half, centre.y + half)
-            lane = db.DBox(x - half, bottom - PAD_UM / 2, x + half, centre.y)
-            if all(clear(shape, taken) for shape in (jog, lane)) and clear(pad, taken):
-                return x, [pad, jog, lane]
+    pad = db.DBox(centre.x - PAD_UM / 2, centre.y - PAD_UM / 2, centre.x + PAD_UM / 2, centre.y + PAD_UM / 2)
+    if clear(pad, taken):
+        for step in range(int(reach_um / 0.1) + 1):
+            for x in (centre.x - step * 0.1, centre.x + step * 0.1):
+                x = round(x, 3)
+                jog = db.DBox(min(x, centre.x) - half, centre.y - half, max(x, centre.x) + half, centre.y + half)
+                lane = db.DBox(x - half, bottom - PAD_UM / 2, x + half, centre.y)
+                if clear(jog, taken) and clear(lane, taken):
+                    return x, [pad, jog, lane]
     raise LayoutError(f"no clear metal4 lane from the pin at {pin}")
 
 
@@ -947,7 +948,6 @@ def draw_core(drawing):
         for net, boxes in block_pins.items():
             pins.setdefault(net, []).extend(box.moved(offset) for box in boxes)
         x += frame.width() + BLOCK_GAP_UM
-    width = x - BLOCK_GAP_UM
     metal4 = db.Region(core.begin_shapes_rec(drawing.layer("m4")))
     taken = [polygon.bbox().to_dtype(drawing.layout.dbu) for polygon in metal4.each()]
 

@@ -10,6 +10,8 @@ from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT_DEVICES = MOS + ("npn13G2", "rppd", "rhigh", "rsil", "cap_cmim")
+# Magic writes model names in lower case
+KIT_NAMES = {device.lower() for device in KIT_DEVICES}
 SUMMED = ("w", "as", "ad", "ps", "pd")
 
 
@@ -107,7 +109,7 @@ def merge(extracted, subcircuits, sizes, top):
         if not words[0].upper().startswith("X"):
             kept.append(line)
             continue
-        model_at = next((index for index, word in enumerate(words) if word.lower() in {d.lower() for d in KIT_DEVICES}), None)
+        model_at = next((index for index, word in enumerate(words) if word.lower() in KIT_NAMES), None)
         if model_at is None:
             raise MergeError(f"no kit device in the extracted line: {line}")
         terminals = words[1:model_at]
@@ -136,9 +138,9 @@ def merge(extracted, subcircuits, sizes, top):
             totals[name] = sum(si(params[name if members_terminals[0] == terminals[0] else twin])
                                for members_terminals, params in members) / copies
         fingers = len(members) // copies
-        for copy in range(copies):
-            sizes_text = " ".join(f"{name}={totals[name]:.6g}" for name in totals)
-            layout = f" pre_layout={first['pre_layout']}" if "pre_layout" in first else ""
+        sizes_text = " ".join(f"{name}={totals[name]:.6g}" for name in totals)
+        layout = f" pre_layout={first['pre_layout']}" if "pre_layout" in first else ""
+        for _ in range(copies):
             merged.append(f"Xmerged{len(merged)} {' '.join(terminals)} {group[0]} {sizes_text} l={first['l']} ng={fingers}{layout}")
     return kept, merged, dropped
 
