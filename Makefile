@@ -11,7 +11,7 @@ JOBS ?= 2
 # signoff sim at a locked corner; slow and fast stand for slow_cold and fast_hot
 corner_args = --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' --jobs '$(JOBS)'
 
-.PHONY: all venv tables size layout law sim s11 budget test signoff clean
+.PHONY: all venv tables size layout osdi model law sim s11 budget test signoff clean
 
 all: size
 
@@ -35,6 +35,16 @@ layout: venv
 	signoff extract -D merged= signoff/sigil_core.toml core
 	$(PY) tools/merge_fingers.py
 
+osdi: build/model/sigil_watch.osdi
+
+build/model/sigil_watch.osdi: model/sigil_watch.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# the model bench at one corner, its sweeps copied under build/model/CORNER
+model: venv osdi
+	$(PY) tools/sim.py model --corner '$(CORNER)' --jobs '$(JOBS)'
+
 law: venv
 	$(PY) tools/sweep.py law --jobs '$(JOBS)'
 
@@ -50,7 +60,7 @@ budget: venv
 test: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv size layout
+signoff: venv size layout osdi
 	signoff run signoff/sigil_core.toml
 	signoff run signoff/sigil_watch.toml
 

@@ -201,6 +201,16 @@ def check_settings(run, corner, vdd=None, temp=None):
     return used, run.temp
 
 
+def command_figures(folder):
+    """The figures that a command bench printed, from its log."""
+    path = Path(folder) / "command.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"{path}: {error.strerror}") from None
+    return post.measures(text)
+
+
 def figures(run):
     """The checked log's figures, through the package's own log check and reader."""
     text = logcheck.check_file(run.folder / "run.log")

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""make sim and make s11: one bench at one locked corner through signoff sim."""
+"""make sim, make s11 and make model: one bench at one locked corner through signoff sim."""
 
 import argparse
+import csv
+import shutil
 import sys
 
 import runs
@@ -79,9 +81,37 @@ def s11(corner, vdd, temp, cores):
     print(f"  run folder               {run.folder.relative_to(ROOT)}")
 
 
+MODEL_FILES = ["parameters.csv", "power_sweep.csv", "frequency_sweep.csv", "model_parameters.spice"]
+
+
+def model(corner, cores):
+    out = ROOT / "build" / "sim" / f"model_{corner}"
+    print(f"model at {corner} takes several minutes", flush=True)
+    runs.sim(["model"], out, corner, cores=cores)
+
+    folder = out / "spec" / "model" / corner
+    figures = runs.command_figures(folder)
+    missing = [name for name in MODEL_FILES if not (folder / name).is_file()]
+    if missing:
+        raise RunError(f"the model run in {folder} wrote no {', '.join(missing)}; see {folder / 'command.log'}")
+    sweeps = ROOT / "build" / "model" / corner
+    sweeps.mkdir(parents=True, exist_ok=True)
+    for name in MODEL_FILES:
+        shutil.copyfile(folder / name, sweeps / name)
+
+    error, model_mv, transistor_mv = post.needed(figures, "err_signed_db", "model_mv", "transistor_mv")
+    print(f"model at {corner}:")
+    print(f"  outp - outn at -10 dBm, 77 GHz   model {model_mv:.3f} mV, transistors {transistor_mv:.3f} mV")
+    print(f"  input-referred difference        {error:+.3f} dB")
+    with (folder / "parameters.csv").open() as table:
+        for row in csv.DictReader(table):
+            print(f"  {row['name']:<32} {float(row['value']):.6g} {row['unit']}")
+    print(f"  sweeps in                        {sweeps.relative_to(ROOT)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["level", "s11"])
+    parser.add_argument("bench", choices=["level", "s11", "model"])
     parser.add_argument("--corner", default="typical", help="typical, slow (slow_cold) or fast (fast_hot)")
     parser.add_argument("--vdd", default="", help="supply in V; empty for the corner's")
     parser.add_argument("--temp", default="", help="temperature in C; empty for the corner's")
@@ -98,6 +128,8 @@ def main(argv=None):
         pin = runs.setting("PIN", args.pin)
         freq = runs.setting("FREQ", args.freq)
         cores = runs.jobs(args.jobs)
+        if args.bench == "model" and (vdd is not None or temp is not None):
+            raise ArgumentError("the model bench runs at its corner's own supply and temperature")
     except ArgumentError as error:
         print(f"sim: {error}", file=sys.stderr)
         return 2
@@ -105,8 +137,10 @@ def main(argv=None):
     try:
         if args.bench == "level":
             level(corner, vdd, temp, pin, freq, cores)
-        else:
+        elif args.bench == "s11":
             s11(corner, vdd, temp, cores)
+        else:
+            model(corner, cores)
     except (RunError, SigilError, OSError) as error:
         print(f"sim: {error}", file=sys.stderr)
         return 1
