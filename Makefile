@@ -7,11 +7,15 @@ VDD ?=
 PIN ?= -10
 FREQ ?= 77e9
 JOBS ?= 2
+SIGNOFF_DIR ?= build/signoff
+GDS ?= build/gds/core.gds
+# --no-model while the model bench has not run
+DATASHEET_OPTIONS ?=
 
 # signoff sim at a locked corner; slow and fast stand for slow_cold and fast_hot
 corner_args = --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' --jobs '$(JOBS)'
 
-.PHONY: all venv tables size layout law sim s11 budget test signoff clean
+.PHONY: all venv tables size layout law sim s11 budget test signoff datasheet clean
 
 all: size
 
@@ -53,6 +57,9 @@ test: venv
 signoff: venv size layout
 	signoff run signoff/sigil_core.toml
 	signoff run signoff/sigil_watch.toml
+
+datasheet: venv
+	$(PY) tools/datasheet.py --signoff '$(SIGNOFF_DIR)' --gds '$(GDS)' $(DATASHEET_OPTIONS)
 
 clean:
 	rm -rf build
