@@ -19,7 +19,8 @@ vref supply 0 {vdd}
 xref supply iref reference_source
 
 * bases at the divider, q1's base driven from q2's
-* A source from b2 to b1 sets the junction amplitude directly, and filter_1 holds e1 within 3 ohm at 77 ghz.
+* The junction's capacitive current leaves about 8% of the drive across filter_1 at 77 ghz, so the
+* junction amplitude itself is measured, over the last 20 cycles of each level.
 xbase vdd 0 base_1 b2 base_network
 xbias vdd 0 iref nsink vcn vbp vcp bias
 xrect vdd 0 b1 b2 e1 e2 nsink rectifier
@@ -30,6 +31,8 @@ venv env 0 pwl(0 0 {zero_dwell} 0 {zero_dwell+edge} {drive1} {finish(1)} {drive1
 vcarrier carrier 0 sin(0 1 {freq})
 bdrive b1 b2 v = v(env)*v(carrier)
 bemitters emitters 0 v = v(e1) - v(e2)
+bin_phase in_phase 0 v = (v(b1) - v(e1))*sin(6.283185307179586*freq*time)
+bquadrature quadrature 0 v = (v(b1) - v(e1))*cos(6.283185307179586*freq*time)
 
 .meas tran emit0 avg v(emitters) from={0.6*zero_dwell} to={zero_dwell}
 .meas tran emit1 avg v(emitters) from={finish(1)-0.25*dwell} to={finish(1)}
@@ -41,14 +44,21 @@ bemitters emitters 0 v = v(e1) - v(e2)
 .meas tran early1 avg v(emitters) from={finish(1)-0.5*dwell} to={finish(1)-0.25*dwell}
 .meas tran early6 avg v(emitters) from={finish(6)-0.5*dwell} to={finish(6)-0.25*dwell}
 .meas tran stop_s param='finish(6)'
-.meas tran drive1_v param='drive1'
-.meas tran drive2_v param='drive2'
-.meas tran drive3_v param='drive3'
-.meas tran drive4_v param='drive4'
-.meas tran drive5_v param='drive5'
-.meas tran drive6_v param='drive6'
+.meas tran freq_hz param='freq'
+.meas tran in_phase1 integ v(in_phase) from={finish(1)-20/freq} to={finish(1)}
+.meas tran quadrature1 integ v(quadrature) from={finish(1)-20/freq} to={finish(1)}
+.meas tran in_phase2 integ v(in_phase) from={finish(2)-20/freq} to={finish(2)}
+.meas tran quadrature2 integ v(quadrature) from={finish(2)-20/freq} to={finish(2)}
+.meas tran in_phase3 integ v(in_phase) from={finish(3)-20/freq} to={finish(3)}
+.meas tran quadrature3 integ v(quadrature) from={finish(3)-20/freq} to={finish(3)}
+.meas tran in_phase4 integ v(in_phase) from={finish(4)-20/freq} to={finish(4)}
+.meas tran quadrature4 integ v(quadrature) from={finish(4)-20/freq} to={finish(4)}
+.meas tran in_phase5 integ v(in_phase) from={finish(5)-20/freq} to={finish(5)}
+.meas tran quadrature5 integ v(quadrature) from={finish(5)-20/freq} to={finish(5)}
+.meas tran in_phase6 integ v(in_phase) from={finish(6)-20/freq} to={finish(6)}
+.meas tran quadrature6 integ v(quadrature) from={finish(6)-20/freq} to={finish(6)}
 
-.save v(emitters) v(env) v(nsink) v(e1) v(e2)
+.save v(emitters) v(in_phase) v(quadrature) v(nsink) v(e1) v(e2)
 .tran 1n {finish(6)} 0 {1/(12*freq)}
 
 .control

@@ -160,3 +160,12 @@ Circuit faults that missed the drawn core
 The two circuit faults patched design/core.sp and design/bias.sp only, while the whole-detector sign-off now simulates the drawn core, so the patched circuit was never the one simulated and only LVS would have seen the change.
 Each of them now carries the same slip into layout/core.py, as a slip made in the design before the core was drawn would be, and the fault's build runs `make layout`.
 The offset_nominal row then reads 4.0 mV at slow_cold with the balance fault, and the startup row finds no settling with the bias fault (`signoff sim` on a patched copy, three corners).
+
+Model fitted against the drive amplitude
+----------------------------------------
+
+The first model read 0.81 dB below the transistors at −10 dBm and 77 GHz, within the model row but with little margin (`signoff sim signoff/sigil_watch.toml model`, typical, with the rectifier fitted against the drive).
+The rectifier run drives Q1's base from Q2's, and its fit took the drive as the junction amplitude.
+At 77 GHz the junction's capacitive current leaves 8 to 9% of the drive across filter_1, so the junction saw 0.914 to 0.923 of the drive from 20 to 400 mV, while the network's AC run gives the amplitude across the junction itself.
+The rectifier run now measures the junction's amplitude at the carrier over the last 20 cycles of each level, and the fit uses it.
+The same command then gives 0.081 dB.

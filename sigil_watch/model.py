@@ -25,6 +25,7 @@ CENTER_GHZ = 77.0
 BAND_GHZ = (72.0, 82.0)
 COMPARE_DBM = -10.0
 RECTIFIER_LEVELS = 6
+RECTIFIER_CYCLES = 20
 POWER_DBM = np.arange(-25, 11)
 FREQUENCY_GHZ = np.arange(72, 83)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I | re.M)
@@ -125,13 +126,20 @@ def run_deck(name, folder):
     return text, post.measures(text)
 
 
+def fundamental(in_phase, quadrature, frequency, cycles=RECTIFIER_CYCLES):
+    """Amplitude at the carrier from the integrals of v sin and v cos over whole cycles."""
+    return 2 * np.hypot(in_phase, quadrature) * frequency / cycles
+
+
 def rectifier_levels(folder, thermal):
     _, values = run_deck("model_rectifier", folder)
     post.needed(values, "nsink_v", "e1_v", "e2_v")
-    drives = post.series(values, "drive", [f"{level}_v" for level in range(1, RECTIFIER_LEVELS + 1)])
+    frequency, = post.needed(values, "freq_hz")
+    levels = range(1, RECTIFIER_LEVELS + 1)
+    junction = fundamental(post.series(values, "in_phase", levels), post.series(values, "quadrature", levels), frequency)
     emitters = post.series(values, "emit", range(RECTIFIER_LEVELS + 1))
     rise = emitters[1:] - emitters[0]
-    level_n, drive_n, worst = fit_rectifier(drives, rise, thermal)
+    level_n, drive_n, worst = fit_rectifier(junction, rise, thermal)
     return {"level_n": level_n, "drive_n": drive_n, "rectifier_fit_db": worst}
 
 
@@ -201,7 +209,7 @@ def write_sweeps(folder, power_v, frequency_v):
 
 def reading(fitted, volts):
     try:
-        return f"{float(fitted.dbm(volts)[0]):.6g}"
+        return f"{float(np.atleast_1d(fitted.dbm(volts))[0]):.6g}"
     except law.OutOfRange:
         return ""
 

@@ -168,3 +168,12 @@ def test_compiled_model_reads_its_equations(tmp_path):
     time, outp = np.real(step["time"]), np.real(step["v(outp)"])
     before, after = outp[np.searchsorted(time, 190e-9)], outp[-1]
     assert model.step_lag(time, outp, 200e-9, before, after) == pytest.approx(20e-9, rel=0.02)
+
+
+def test_fundamental_of_a_sampled_sine():
+    frequency, cycles = 77e9, 20
+    time = np.linspace(0, cycles / frequency, 20 * 240 + 1)
+    signal = 0.3 + 0.092 * np.sin(2 * np.pi * frequency * time + 0.4) + 0.01 * np.sin(4 * np.pi * frequency * time)
+    in_phase = np.trapezoid(signal * np.sin(2 * np.pi * frequency * time), time)
+    quadrature = np.trapezoid(signal * np.cos(2 * np.pi * frequency * time), time)
+    assert model.fundamental(in_phase, quadrature, frequency, cycles) == pytest.approx(0.092, rel=1e-4)

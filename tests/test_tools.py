@@ -53,7 +53,7 @@ def calls(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("option, value, name, allowed", BAD)
-@pytest.mark.parametrize("bench", ["level", "s11"])
+@pytest.mark.parametrize("bench", ["level", "s11", "model"])
 def test_bad_argument_fails_before_any_run(calls, tmp_path, capsys, bench, option, value, name, allowed):
     assert sim.main([bench, option, value]) == 2
     message = capsys.readouterr().err
@@ -90,6 +90,18 @@ def test_signoff_sim_gets_the_locked_corner(calls, given, locked):
     assert calls[0]["corner"] == locked and calls[0]["benches"] == ["s11"]
     # the corner's own supply and temperature hold unless given
     assert calls[0]["at"] == {}
+
+
+@pytest.mark.parametrize("option", ["--vdd", "--temp"])
+def test_model_refuses_another_supply_or_temperature(calls, capsys, option):
+    assert sim.main(["model", option, "1.1"]) == 2
+    assert "corner's own" in capsys.readouterr().err
+    assert calls == []
+
+
+def test_model_runs_the_model_bench_at_the_corner(calls):
+    assert sim.main(["model", "--corner", "slow"]) == 1
+    assert calls[0]["benches"] == ["model"] and calls[0]["corner"] == "slow_cold" and calls[0]["at"] == {}
 
 
 def test_level_settings_reach_signoff_sim_and_name_the_folder(calls):
