@@ -123,7 +123,7 @@ def rows_of(case, name="sigil_watch"):
 
 def test_worst_figure_and_corner_come_from_the_table(case):
     rows = rows_of(case)
-    assert list(rows) == ["conformance", "conformance_stretch", "s11", "offset", "model", "power"]
+    assert list(rows) == ["conformance", "conformance_stretch", "s11", "offset", "model", "power", "model_lag"]
     assert (rows["conformance"].worst, rows["conformance"].where) == (1.25, "slow_cold")
     assert (rows["s11"].worst, rows["s11"].where) == (-9.5424, "slow_cold")
     assert (rows["offset"].low, rows["offset"].high) == (-4.0, 4.0)
@@ -154,7 +154,7 @@ def test_model_row_is_tagged_model_and_the_others_extracted(case):
     rows = rows_of(case)
     assert {name: row.source for name, row in rows.items()} == {
         "conformance": "extracted", "conformance_stretch": "extracted", "s11": "extracted", "offset": "extracted",
-        "model": "model", "power": "extracted"}
+        "model": "model", "power": "extracted", "model_lag": "model"}
     assert rows_of(case, "sigil_core")["pm_dm"].source == "extracted"
 
 

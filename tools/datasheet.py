@@ -279,8 +279,9 @@ def read_ports(path, cell):
 
 # sign-off tables
 
-def source(name, netlists, configuration, path):
-    if name == MODEL_ROW:
+def source(name, figure, netlists, configuration, path):
+    # every figure of the model bench describes the fitted model
+    if name == MODEL_ROW or figure.partition(".")[0] == MODEL_ROW:
         return "model"
     tags = set()
     for netlist in netlists:
@@ -331,7 +332,8 @@ def signoff_rows(folder, configuration):
     for row in rows:
         if row.worst is not None and not row.values:
             raise DatasheetError(f"{values_path}: no values of row {row.name}, which the table gives as {row.worst:g}")
-        row.source = source(row.name, set(netlists[row.name]), configuration, values_path)
+        figure = next(spec["figure"] for spec in specs if spec["name"] == row.name)
+        row.source = source(row.name, figure, set(netlists[row.name]), configuration, values_path)
     return rows
 
 
