@@ -7,11 +7,13 @@ VDD ?=
 PIN ?= -10
 FREQ ?= 77e9
 JOBS ?= 2
+CROSSING_BENCHES := s11 loops offset power startup
+CROSSING_CORNERS := slow_cold_crossed,slow_hot_crossed,fast_hot_crossed,fast_cold_crossed
 
 # signoff sim at a locked corner; slow and fast stand for slow_cold and fast_hot
 corner_args = --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' --jobs '$(JOBS)'
 
-.PHONY: all venv tables size layout law sim s11 budget test signoff clean
+.PHONY: all venv tables size layout law sim s11 budget crossings test signoff clean
 
 all: size
 
@@ -46,6 +48,13 @@ s11: venv
 
 budget: venv
 	$(PY) tools/sweep.py budget --jobs '$(JOBS)'
+
+# the short benches with the passives skewed against the transistors, outside CI
+crossings: venv
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner '$(CROSSING_CORNERS)' --samples 0 -j '$(JOBS)' \
+			--out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 test: venv
 	$(PY) -m pytest -q tests

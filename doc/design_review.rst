@@ -40,7 +40,7 @@ Figures name the run that made them.
      - medium
      - None in this circuit: the termination stays rsil as the specification names it, and every other term is held within ±0.4 dB.
      - The locked corners are now the rsil crossings (see T3), so every row meets them; the short benches at four further crossings of supply and temperature.
-     - Met. Conformance 1.152 dB at slow_cold and 0.496 dB at fast_hot (.ci/run on a clean clone of a11c22f). The short benches met every row at fast_hot with 1.08 V, slow_cold with 1.32 V, slow_cold at 125 °C and fast_hot at −40 °C (`signoff sim signoff/sigil_watch.toml s11 loops offset power startup --corner fast_hot --at vdd=1.08` and the like). The passives against the transistors and detect at those crossings were not run, and signoff/pending lists them.
+     - Met. Conformance 1.152 dB at slow_cold and 0.496 dB at fast_hot (.ci/run on a clean clone of a11c22f). The short benches met every row at fast_hot with 1.08 V, slow_cold with 1.32 V, slow_cold at 125 °C and fast_hot at −40 °C (`signoff sim signoff/sigil_watch.toml s11 loops offset power startup --corner fast_hot --at vdd=1.08` and the like). At four corners that skew res and cap against the MOS and HBT, every such row is met as well, with S11 no worse than −12.12 dB and pm_cm no lower than 74.8° (`make crossings` on e48d18a, extracted core). detect and flat at the crossings were not run, and signoff/pending lists them.
    * - R5
      - Common-mode loop with two low poles, from the rhigh sensing and the large fold sinks.
      - medium

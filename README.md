@@ -100,6 +100,7 @@ CORNER is typical, slow (slow_cold) or fast (fast_hot), and every target runs it
 Each argument is checked before anything runs, and a run at other settings gets its own folder under build/sim.
 `make sim` prints the settings simulated, the reading against the applied level, the output at zero RF and at the level, and the drift over the last fifth of the dwell.
 `make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make layout` draws the core into build/gds/core.gds and writes its extracted netlists under build/extracted, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast` runs the match, and `make budget` prints the input-referred error budget.
+`make crossings` runs the short benches outside CI at four corners of benches/crossings.toml that skew the passives against the transistors, and doc/crossings.rst gives their figures.
 `.ci/run` is the whole check.
 
 ## Tools
@@ -129,4 +130,4 @@ Both are over the plan's 10 and 6 min, and signoff/pending lists them.
 
 ## Documents
 
-The design review table, the notes on design failures and the notes on the core's layout are kept under doc/.
+The design review table, the notes on design failures, the notes on the core's layout and the corner crossings are kept under doc/.
