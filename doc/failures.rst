@@ -160,3 +160,132 @@ Circuit faults that missed the drawn core
 The two circuit faults patched design/core.sp and design/bias.sp only, while the whole-detector sign-off now simulates the drawn core, so the patched circuit was never the one simulated and only LVS would have seen the change.
 Each of them now carries the same slip into layout/core.py, as a slip made in the design before the core was drawn would be, and the fault's build runs `make layout`.
 The offset_nominal row then reads 4.0 mV at slow_cold with the balance fault, and the startup row finds no settling with the bias fault (`signoff sim` on a patched copy, three corners).
+
+Detect over its CPU budget
+--------------------------
+
+detect took 1144, 1343 and 1300 s of transient at typical, slow_cold and fast_hot against the plan's 10 min a corner (rusage in the clean-clone sign-off of e48d18a, extracted core).
+Every run took 462 041 timepoints and rejected none, which is 500 ns at the step cap of a twelfth of a carrier cycle plus the breakpoints, so the step never fell under its cap and trtol did not bind.
+A timepoint needed 2.9 to 3.4 Newton iterations and cost 2.5 to 2.9 ms, 76 to 83% of it in loading the devices.
+At slow_cold, 600 s buys about 206 000 such timepoints, which is 5.4 points a carrier cycle over the whole run, or 223 ns of dwell in all at 12 points.
+
+Three cuts were tried at slow_cold against that sign-off, allowing no reading (out1 to out6 through the law) to move by more than 0.02 dB.
+Each was a copy of the bench run with `signoff sim ... --corner slow_cold --samples 0 -j 1` through a configuration that includes signoff/sigil_watch.toml and names the copy as a bench of its own, with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - change
+     - transient
+     - −20 dBm
+     - −15 dBm
+     - −10 dBm
+     - −5 dBm
+     - 0 dBm
+     - +5 dBm
+     - iterations a timepoint
+   * - none (sign-off of e48d18a)
+     - 1343 s
+     - −0.351
+     - −0.507
+     - −0.722
+     - −0.910
+     - −1.009
+     - −1.011
+     - 3.43
+   * - 8 points a carrier cycle
+     - 931 s
+     - −0.171
+     - −0.168
+     - −0.157
+     - −0.130
+     - −0.066
+     - +0.043
+     - 3.63
+   * - reltol 1e-3
+     - 1295 s
+     - +0.205
+     - +1.166
+     - −0.134
+     - −0.053
+     - +0.545
+     - −0.032
+     - 3.37
+   * - 80 ns on −20 dBm, 60 ns on each later level
+     - 992 s
+     - 0.000
+     - −0.051
+     - −0.052
+     - −0.052
+     - −0.054
+     - −0.073
+     - 3.39
+
+The first row gives the input-referred error of each reading in dB, and the others the move of each reading from it.
+At 8 points a cycle every reading moved by 0.04 to 0.17 dB, and the run still took 15.5 min.
+The moves agree with the frequency warping of trapezoidal integration, under which the reactances of the input network see the carrier 2.3% high at 12 points a cycle and 5.5% high at 8, and flat at 8 points moved its three readings in the same way.
+reltol at its default of 1e-3 saved only 2% of the iterations, and the readings moved by up to 1.17 dB in no order with the level, as in the entry on the rectified level above.
+The shorter dwells moved every later level by 0.05 to 0.07 dB, because the levels still drift at the end of their 80 ns (0.025 to 0.75 mV between the halves of the last fifth at slow_cold, and 0.09 to 3.06 mV, 0.6 to 1.3% of the reading, at fast_hot).
+No cut held the readings at slow_cold, so none was run at the other corners.
+
+The readings need about 12 points a cycle and the whole 500 ns, that is 462 000 timepoints, to hold within 0.02 dB.
+At 2.5 to 2.9 ms a timepoint that is 19 to 22 min a corner, and the plan's 10 min would need a timepoint of 1.3 ms, under half of today's, so the budget cannot be met by the bench's step, tolerances or dwells.
+The bench is unchanged, and signoff/pending keeps the budget open.
+
+Flat over its CPU budget
+------------------------
+
+flat took 472, 558 and 562 s of transient at typical, slow_cold and fast_hot against the plan's 6 min a corner (rusage in the clean-clone sign-off of e48d18a).
+It takes 196 820 timepoints, all at the step cap of a twelfth of the 82 GHz cycle, at 2.4 to 2.9 ms each.
+At slow_cold, 360 s buys about 127 000 timepoints, which is 7.7 points of an 82 GHz cycle over the 200 ns, or 129 ns in all at 12 points.
+
+The same three cuts were tried at slow_cold, as for detect, with the third taking the dwells down to 70 ns on the first carrier and 30 ns on each later one.
+The third was `signoff sim signoff/sigil_watch.toml flat --corner slow_cold --samples 0 -j 1 --at first=70n --at dwell=30n`, and the first two ran as copies of the bench as for detect.
+The unchanged bench, run in the same way alongside them, read exactly the figures of the sign-off and took 505 s of transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - change
+     - transient
+     - 72 GHz
+     - 77 GHz
+     - 82 GHz
+     - spread_db
+     - iterations a timepoint
+   * - none (sign-off of e48d18a)
+     - 558 s
+     - −10.751
+     - −10.677
+     - −11.144
+     - 0.467
+     - 3.26
+   * - 8 points of the 82 GHz cycle
+     - 342 s
+     - +0.100
+     - −0.102
+     - −0.257
+     - 0.751
+     - 3.33
+   * - reltol 1e-3
+     - FLATRELTOL_TIME
+     - FLATRELTOL_72
+     - FLATRELTOL_77
+     - FLATRELTOL_82
+     - FLATRELTOL_SPREAD
+     - FLATRELTOL_ITER
+   * - 70 ns on the first carrier, 30 ns on each later one
+     - 324 s
+     - −0.052
+     - −0.037
+     - +0.063
+     - 0.367
+     - 3.26
+
+The first row gives the reading of each carrier in dBm at −10 dBm applied, and the others the move of each reading from it.
+The first and the third cut brought flat within 6 min on the machine where the unchanged bench took 505 s, but moved a reading by 0.26 and 0.063 dB.
+The 8-point run raised the frequency that the input network sees by 2.3 to 3.1% over the 12-point one, so the reading at 72 GHz rose and those at 77 and 82 GHz fell, and the spread grew by 0.28 dB.
+The shorter dwells read each carrier earlier in its settling, which in the sign-off still rose at 72 and 77 GHz and fell at 82 GHz (drifts of +0.060, +0.030 and −0.063 mV), so the readings moved both ways.
+No cut held the readings at slow_cold, so none was run at the other corners, and the bench is unchanged.
