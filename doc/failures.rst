@@ -279,12 +279,12 @@ The unchanged bench, run in the same way alongside them, read exactly the figure
      - 0.751
      - 3.33
    * - reltol 1e-3
-     - FLATRELTOL_TIME
-     - FLATRELTOL_72
-     - FLATRELTOL_77
-     - FLATRELTOL_82
-     - FLATRELTOL_SPREAD
-     - FLATRELTOL_ITER
+     - 500 s
+     - +0.036
+     - +0.040
+     - +0.159
+     - 0.348
+     - 3.22
    * - 70 ns on the first carrier, 30 ns on each later one
      - 324 s
      - −0.052
@@ -296,5 +296,7 @@ The unchanged bench, run in the same way alongside them, read exactly the figure
 The first row gives the reading of each carrier in dBm at −10 dBm applied, and the others the move of each reading from it.
 The first and the third cut brought flat within 6 min on the machine where the unchanged bench took 505 s, but moved a reading by 0.26 and 0.063 dB.
 The 8-point run raised the frequency that the input network sees by 2.3 to 3.1% over the 12-point one, so the reading at 72 GHz rose and those at 77 and 82 GHz fell, and the spread grew by 0.28 dB.
+reltol at its default of 1e-3, run alone on another machine of the same kind, took 500 s, saved 1% of the iterations, and moved the reading at 82 GHz by 0.16 dB.
 The shorter dwells read each carrier earlier in its settling, which in the sign-off still rose at 72 and 77 GHz and fell at 82 GHz (drifts of +0.060, +0.030 and −0.063 mV), so the readings moved both ways.
-No cut held the readings at slow_cold, so none was run at the other corners, and the bench is unchanged.
+No cut held the readings at slow_cold within 0.02 dB, so none was run at the other corners, and the bench is unchanged.
+The readings need the 196 820 timepoints of 12 points a cycle over 200 ns, and the plan's 6 min would need a timepoint of 1.8 ms where slow_cold takes 2.5 to 2.9 ms, so the budget cannot be met by the bench's step, tolerances or dwells either.
