@@ -11,7 +11,7 @@ SIGNOFF_DIR ?= build/signoff
 GDS ?= build/gds/core.gds
 # --no-model while the model bench has not run
 DATASHEET_OPTIONS ?=
-CROSSING_BENCHES := s11 loops offset power startup
+CROSSING_BENCHES := s11 loops offset power startup model
 CROSSING_CORNERS := slow_cold_crossed,slow_hot_crossed,fast_hot_crossed,fast_cold_crossed
 
 # signoff sim at a locked corner; slow and fast stand for slow_cold and fast_hot
@@ -64,7 +64,7 @@ budget: venv
 	$(PY) tools/sweep.py budget --jobs '$(JOBS)'
 
 # the short benches with the passives skewed against the transistors, outside CI
-crossings: venv
+crossings: venv osdi
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner '$(CROSSING_CORNERS)' --samples 0 -j '$(JOBS)' \
 			--out build/crossings/$$bench || status=1; \

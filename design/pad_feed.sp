@@ -4,18 +4,23 @@
 .param feed_q=15
 .param feed_w=4.838e11
 .param pad_c=30f
-* line and stub tuned on the s11 bench at the three corners, with the extracted core and the drawn wiring inductance
-* The 30 ohm line gives the termination node a lower source impedance, which holds the junction voltage
-* steadier against rsil's 34 to 74.5 ohm spread at a small cost in S11.
-.param line_z=30 line_length=250u line_velocity=1.5e8
+* line and stubs tuned on the s11 bench at the three corners, with the extracted core and the drawn wiring inductance
+* The 25 ohm line gives the termination node a lower source impedance, which holds the junction voltage
+* steadier against rsil's 34 to 74.5 ohm spread; the pad stub turns the line's low impedance back towards
+* 50 ohm at the pad, and 290 um with the two stubs gives the best worst-corner S11 with that junction voltage.
+.param line_z=25 line_length=290u line_velocity=1.5e8
 .param line_l={line_z*line_length/line_velocity} line_c={line_length/(line_z*line_velocity)}
-.param stub_l=21p
+.param stub_l=17p pad_stub_l=450p
 
 .subckt pad_feed rfin term vss
 
 * pad
 Cpad rfin vss {pad_c}
 Rpad rfin vss {feed_q/(feed_w*pad_c)}
+
+* shunt stub at the pad, a spiral to vss
+Lpad_stub rfin pad_stub {pad_stub_l}
+Rpad_stub pad_stub vss {feed_w*pad_stub_l/feed_q}
 
 * topmetal2 feed line as one pi section
 Cline_in rfin vss {line_c/2}

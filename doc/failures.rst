@@ -300,3 +300,39 @@ reltol at its default of 1e-3, run alone on another machine of the same kind, to
 The shorter dwells read each carrier earlier in its settling, which in the sign-off still rose at 72 and 77 GHz and fell at 82 GHz (drifts of +0.060, +0.030 and −0.063 mV), so the readings moved both ways.
 No cut held the readings at slow_cold within 0.02 dB, so none was run at the other corners, and the bench is unchanged.
 The readings need the 196 820 timepoints of 12 points a cycle over 200 ns, and the plan's 6 min would need a timepoint of 1.8 ms where slow_cold takes 2.5 to 2.9 ms, so the budget cannot be met by the bench's step, tolerances or dwells either.
+
+Stretch rows for S11 and conformance missed
+-------------------------------------------
+
+With a 30 Ω, 250 µm feed line and a 21 pH stub at the termination node, S11 read −10.50 dB at slow_cold and −11.76 dB at fast_hot against the −12 dB stretch row, and conformance from −15 to +5 dBm read 1.011 dB at slow_cold against its 1 dB (.ci/run on a clean clone of 759f38a, extracted core).
+rsil's 34 Ω at slow_cold lowers the voltage at Q1's junction, and the slow HBT's input changes the load that the line must match: the same network read −12.93 dB at fast_cold_crossed, which differs from slow_cold only in the MOS and HBT skew.
+A lossless network that delivers the power available to rsil still gives it 1.7 dB less voltage at 34 Ω than at 50 Ω (V² = P·R), so the conformance stretch row rests on how much of that the line takes back, and a line that holds the junction voltage moves the termination's match.
+
+The s11 bench prints the loss from the available voltage to the junction at 77 GHz, and its rise from typical to slow_cold stands in for the conformance error at slow_cold, which was 1.169 dB of rise for 1.011 dB of error.
+Three searches were run with the s11 bench at typical, slow_cold and fast_hot (`signoff sim signoff/sigil_watch.toml s11 --corner typical,slow_cold,fast_hot --samples 0 --at line_z=... --at line_length=... --at stub_l=...`, a grid a run, on the extracted core of e537005, with the pad stub added to a copy of design/pad_feed.sp for the second and third).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 10 24 14
+
+   * - search
+     - points
+     - best worst-corner S11
+     - its loss rise to slow_cold
+   * - line 20 to 50 Ω, 150 to 350 µm, stub 12 to 36 pH, then 22 to 32 Ω, 220 to 290 µm, 14 to 23 pH, then 25 to 28 Ω, 255 to 265 µm, 16.5 to 19 pH
+     - 984
+     - −11.77 dB (27 Ω, 255 µm, 17.5 pH)
+     - 1.009 dB
+   * - a shunt stub at the pad of 300 to 1500 pH, with 26 and 30 Ω lines of 240 to 300 µm and the stub at 15 to 23 pH
+     - 240
+     - −12.15 dB (26 Ω, 300 µm, 400 pH, 19 pH)
+     - 1.147 dB
+   * - the pad stub at 350 to 600 pH, with lines of 25 to 27 Ω and 280 to 320 µm and the stub at 17 to 20 pH
+     - 300
+     - −12.59 dB (25 Ω, 310 µm, 350 pH, 18 pH)
+     - 1.090 dB
+
+The line and stub alone reach −11.77 dB at best, so the S11 stretch row is out of their reach at the locked corners; a 26 Ω, 260 µm line with a 17 pH stub gave −11.54 dB with a rise of 0.960 dB, which would have met the conformance stretch row alone.
+The pad stub turns the line's low impedance back towards 50 Ω at the pad, so a 25 Ω line, which holds the junction voltage, matches as well.
+Of the third search, 25 Ω and 290 µm with 450 pH at the pad and 17 pH at the termination node give −12.60, −15.20 and −12.41 dB at slow_cold, typical and fast_hot with 1.033 dB of rise, and design/pad_feed.sp now holds them.
+The law was refitted for it (`make law`, typical).

@@ -112,6 +112,7 @@ The coupling capacitor keeps its plate and feed inductance from the kit's RF MIM
 The schematic's earlier estimates were 15 pH of base and 10 pH of emitter wiring.
 The drawn base wiring is shorter because b1 lands over the Q1 block, but the drawn array adds about 40 fF of wiring capacitance on b1 (22 fF of it to e1), which the estimate of 4 fF had missed.
 The input network was retuned on the extracted core with these values: coupling capacitor 0.37 pF, feed line 30 Ω and 250 µm, stub 21 pH.
+It was retuned once more for the stretch rows, to a 25 Ω, 290 µm line, a 17 pH stub at the termination node and a 450 pH stub at the pad ("Design failures", section "Stretch rows for S11 and conformance missed").
 
 Layout fault
 ------------

@@ -5,9 +5,10 @@ A 50 Ω rsil termination absorbs the RF, a Meyer rectifier of two npn13G2 arrays
 It takes −20 to +5 dBm at 72 to 82 GHz, runs from one 1.08 to 1.32 V supply over −40 to 125 °C, and draws a 10 µA reference current from the chip.
 
 ```
- rfin ─ pad ─ feed line ─┬─ rsil 50 Ω ─ vss
-                         ├─ stub (shunt L) ─ vss
-                         └─ cap_cmim 0.37 pF ─ plate and wiring L ─ b1 ─ Q1 array (16 units) ─ e1 ─ 16 unit sinks, 0.7 pF
+ rfin ─ pad ─┬─ pad stub (shunt L) ─ vss
+             └─ feed line ─┬─ rsil 50 Ω ─ vss
+                           ├─ stub (shunt L) ─ vss
+                           └─ cap_cmim 0.37 pF ─ plate and wiring L ─ b1 ─ Q1 array (16 units) ─ e1 ─ 16 unit sinks, 0.7 pF
  vdd ─ divider ─ vbb ─┬─ rb1 ─ b1
                       └─ rb2 ─ b2 ─ Q2 array (48 units) ─ e2 ─ 48 unit sinks, 2.1 pF
  e1 ─ R1 ∥ C1 ─ x1 ─┐                      ┌─ 500 Ω ─ outp   (R2 ∥ Cf from outp back to x2)
@@ -21,7 +22,7 @@ R1 and R2 are 300 kΩ, and C1 and Cf are both 1 pF, so the gain from the emitter
 The differential loop gain is 33 to 35 dB, which holds the gain at 0.971 to 0.976 over the corners (loops and offset benches in the clean-clone run of a11c22f, on the schematic).
 
 The core (rectifier, bias, OTA, CMFB and the feedback network) is drawn by layout/core.py, and the sign-off simulates it extracted.
-The pad, feed line, termination, base network and coupling capacitor stay at the top level, with the series inductance of the Q1 loop as an estimated wire load taken from the drawn lengths.
+The pad and its stub, the feed line, termination, base network and coupling capacitor stay at the top level, with the series inductance of the Q1 loop as an estimated wire load taken from the drawn lengths.
 doc/layout.rst describes the floorplan, the matching and the inductance estimate.
 
 ## Results
@@ -100,7 +101,9 @@ CORNER is typical, slow (slow_cold) or fast (fast_hot), and every target runs it
 Each argument is checked before anything runs, and a run at other settings gets its own folder under build/sim.
 `make sim` prints the settings simulated, the reading against the applied level, the output at zero RF and at the level, and the drift over the last fifth of the dwell.
 `make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make layout` draws the core into build/gds/core.gds and writes its extracted netlists under build/extracted, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast` runs the match, and `make budget` prints the input-referred error budget.
-`make crossings` runs the short benches outside CI at four corners of benches/crossings.toml that skew the passives against the transistors, and doc/crossings.rst gives their figures.
+`make crossings` runs the short benches and the model bench outside CI at four corners of benches/crossings.toml that skew the passives against the transistors, and doc/crossings.rst gives their figures.
+`make osdi` compiles the Verilog-A model model/sigil_watch.va with OpenVAF into build/model/sigil_watch.osdi, and `make model CORNER=slow` runs the model bench at one corner and copies its power sweep (−25 to +10 dBm in 1 dB steps), frequency sweep (72 to 82 GHz in 1 GHz steps) and fitted parameters to build/model/slow_cold.
+`make datasheet` writes doc/datasheet.rst and its plots under doc/plots from the last sign-off run in build/signoff and the core's GDS; SIGNOFF_DIR and GDS name another run, and `DATASHEET_OPTIONS=--no-model` leaves the model out of a run that has none.
 `.ci/run` is the whole check.
 
 ## Tools
@@ -111,6 +114,7 @@ Each argument is checked before anything runs, and a run at other settings gets 
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models |
 | Python 3.11 | the measurement package in a venv (NumPy, SciPy, scikit-rf, pytest, Matplotlib), and the layout script with KLayout's Python module and psutil |
 | Magic and Netgen | extraction and LVS, through `signoff extract` and `signoff run` |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | signoff | the project's sign-off |
 
 `signoff run signoff/sigil_core.toml` and `signoff run signoff/sigil_watch.toml` are the sign-off, and `make signoff` runs both after `make layout`.
@@ -130,4 +134,5 @@ Both are over the plan's 10 and 6 min, and signoff/pending lists them.
 
 ## Documents
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the model, its equations and its bench are described in [doc/model.rst](doc/model.rst).
 The design review table, the notes on design failures, the notes on the core's layout and the corner crossings are kept under doc/.
