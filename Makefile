@@ -11,7 +11,7 @@ SIGNOFF_DIR ?= build/signoff
 GDS ?= build/gds/core.gds
 # --no-model while the model bench has not run
 DATASHEET_OPTIONS ?=
-CROSSING_BENCHES := s11 loops offset power startup model
+CROSSING_BENCHES := s11 loops offset power startup model_long
 CROSSING_CORNERS := slow_cold_crossed,slow_hot_crossed,fast_hot_crossed,fast_cold_crossed
 
 # signoff sim at a locked corner; slow and fast stand for slow_cold and fast_hot

@@ -335,4 +335,6 @@ Three searches were run with the s11 bench at typical, slow_cold and fast_hot (`
 The line and stub alone reach −11.77 dB at best, so the S11 stretch row is out of their reach at the locked corners; a 26 Ω, 260 µm line with a 17 pH stub gave −11.54 dB with a rise of 0.960 dB, which would have met the conformance stretch row alone.
 The pad stub turns the line's low impedance back towards 50 Ω at the pad, so a 25 Ω line, which holds the junction voltage, matches as well.
 Of the third search, 25 Ω and 290 µm with 450 pH at the pad and 17 pH at the termination node give −12.60, −15.20 and −12.41 dB at slow_cold, typical and fast_hot with 1.033 dB of rise, and design/pad_feed.sp now holds them.
-The law was refitted for it (`make law`, typical).
+The law was refitted for it (`make law`, typical, worst fit error 0.052 dB).
+detect then read conformance of 0.092, 0.912 and 0.700 dB at typical, slow_cold and fast_hot, and 0.092, 0.912 and 0.534 dB from −15 to +5 dBm, and flat a spread of 0.803, 0.301 and 1.888 dB (`signoff sim signoff/sigil_watch.toml detect` and `flat`, each corner, on the extracted core of d04e395).
+Both stretch rows are met, and the flatness row gives up margin for them: 1.888 dB at fast_hot against 0.990 dB before, against its 2.5 dB.
