@@ -126,13 +126,13 @@ Every figure in the table below comes from `make crossings`, that is `signoff si
      - ≤ 1 dB
      - 0.115
      - 0.137
-     - FHC_ERR
+     - not measured
      - 0.224
    * - model, lag_ns (model_lag)
      - ≤ 50 ns
      - 19.1
      - 28.1
-     - FHC_LAG
+     - not measured
      - 19.8
    * - power, total_uw (power, held at typical only)
      - ≤ 240 µW
