@@ -338,3 +338,10 @@ Of the third search, 25 Ω and 290 µm with 450 pH at the pad and 17 pH at the t
 The law was refitted for it (`make law`, typical, worst fit error 0.052 dB).
 detect then read conformance of 0.092, 0.912 and 0.700 dB at typical, slow_cold and fast_hot, and 0.092, 0.912 and 0.534 dB from −15 to +5 dBm, and flat a spread of 0.803, 0.301 and 1.888 dB (`signoff sim signoff/sigil_watch.toml detect` and `flat`, each corner, on the extracted core of d04e395).
 Both stretch rows are met, and the flatness row gives up margin for them: 1.888 dB at fast_hot against 0.990 dB before, against its 2.5 dB.
+
+Layout fault missed after the input network's retune
+----------------------------------------------------
+
+After the retune for the stretch rows, the planted layout fault tests/faults/b1_landing_size.patch no longer failed the s11 row that it was aimed at: S11 read −10.46, −8.30 and −9.34 dB at typical, slow_cold and fast_hot with the fault, within −8 dB (fault run of the clean-clone sign-off of 360176b).
+The pad stub and the 25 Ω line hold the match against the 25 fF that the oversized landing adds on b1, while the same capacitance still takes voltage from Q1's junction: the loss from the pad to the junction read 2.12 dB at slow_cold in the same run.
+The fault is now aimed at the pad_loss row, which holds that loss under 2 dB at every corner; no row or limit was changed.

@@ -118,4 +118,6 @@ Layout fault
 ------------
 
 tests/faults/b1_landing_size.patch sizes the b1 landing from the filter_2 plate instead of the coupling capacitor, as a key copied from the filter code would.
-The landing then covers five times the area over the e1 plane, b1 carries 65 fF of wiring capacitance instead of 40 fF, and the s11 row fails at slow_cold and fast_hot (−7.24 dB at slow_cold, `signoff sim signoff/sigil_watch.toml s11` on a patched copy).
+The landing then covers five times the area over the e1 plane, and b1 carries 65 fF of wiring capacitance instead of 40 fF.
+With the earlier input network the s11 row failed at slow_cold and fast_hot (−7.24 dB at slow_cold, `signoff sim signoff/sigil_watch.toml s11` on a patched copy).
+With the pad stub and the 25 Ω line, S11 stays at −8.30 dB at slow_cold, within the s11 row, and the pad_loss row fails there instead with 2.12 dB against 2 dB, so the fault is aimed at pad_loss (fault run of the clean-clone sign-off of 360176b).

@@ -62,7 +62,7 @@ Conformance at slow_cold is set by the termination, whose 34 Ω lowers the volta
 The law was refitted on the extracted core (`make law`, typical), with a worst fit error of 0.058 dB.
 
 The offset is referred to the emitters through the gain measured in each sample, by a second operating point with 0.4 µA into e1.
-The planted faults tests/faults/balance_on_e1.patch, tests/faults/startup_dead_bias.patch and tests/faults/b1_landing_size.patch are caught by the offset_nominal, startup and s11 rows in the same run.
+The planted faults tests/faults/balance_on_e1.patch, tests/faults/startup_dead_bias.patch and tests/faults/b1_landing_size.patch are caught by the offset_nominal, startup and pad_loss rows in the same run.
 The first two are circuit slips carried into the layout script, and the third is a layout slip.
 
 `make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gives the input-referred error budget:
