@@ -126,13 +126,13 @@ Every figure in the table below comes from `make crossings`, that is `signoff si
      - ≤ 1 dB
      - 0.115
      - 0.137
-     - not measured
+     - 0.217
      - 0.224
    * - model, lag_ns (model_lag)
      - ≤ 50 ns
      - 19.1
      - 28.1
-     - not measured
+     - 27.1
      - 19.8
    * - power, total_uw (power, held at typical only)
      - ≤ 240 µW
@@ -141,7 +141,7 @@ Every figure in the table below comes from `make crossings`, that is `signoff si
      - 249.1
      - 172.1
 
-Every row that holds at every corner is met at the four crossings, and s11 also meets its −12 dB stretch row.
+Every row that holds at every corner is met at the four crossings, model and model_lag included, and s11 also meets its −12 dB stretch row.
 The worst S11 and the highest loss, −14.53 dB and 1.38 dB, are better than the −12.41 dB at fast_hot and the 1.47 dB at slow_cold that the s11 bench gives on the same netlist.
 With the earlier input network (a 30 Ω, 250 µm line, a 21 pH stub and no pad stub, on e48d18a), S11 read −12.12 to −12.93 dB and the loss −0.60 to 1.26 dB at these corners, and fast_cold_crossed, which differs from slow_cold only in the MOS and HBT skew, was 2.4 dB better than slow_cold.
 The lowest pm_cm, 74.8° at fast_cold_crossed, is 1.8° under slow_cold's.
@@ -152,6 +152,7 @@ The power row is held at typical only, but `signoff sim` judges each row at the 
 The model bench runs the rectifier and its sink bias alone over six levels, the input network's AC response and the gain stage's operating points and step, fits the model and compares it with the whole circuit at −10 dBm.
 Its whole-circuit transient at fast_hot_crossed costs about 18 ms a timepoint against 2.5 ms at the locked corners (a 30 ns cut of it took 511 s for 27 731 timepoints with 2.3 iterations each and none rejected), so it did not finish within the 20 minutes that signoff/sigil_watch.toml gives the model bench.
 benches/crossings.toml therefore adds model_long, the same command with 90 minutes, which `make crossings` runs.
-The model figures of the other three crossings come from the model bench itself, before model_long was added.
+The model figures at fast_hot_crossed come from `signoff sim benches/crossings.toml model_long --corner fast_hot_crossed --samples 0 -j 1`, whose whole-circuit transient took 2533 s for 110 891 timepoints, 22.8 ms each, at low priority beside a sign-off run; those of the other three crossings come from the model bench itself, before model_long was added.
+The rectifier's fit is worst at the hot crossings, 0.309 dB at slow_hot_crossed and 0.378 dB at fast_hot_crossed against at most 0.017 dB at the cold ones, and the model still reads within 0.224 dB of the transistors at every crossing.
 
 detect and flat were not run at these corners, because they take about 20 and 9 min a corner.

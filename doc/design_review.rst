@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reading the specification, the plan and the kit's model files and by hand calculation.
 A second review of the plan added S1 to S3, and a review of the first whole circuit added T1 to T7.
-S1, T2 and T6 give figures of the extracted core, and the other rows those of the schematic in the run that they name; the README gives every sign-off row on the extracted core.
+The runs of a11c22f and earlier simulate the schematic with estimated wire loads, and later runs the extracted core; the README gives every sign-off row on the extracted core.
 Each finding is listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
 Figures name the run that made them.
 
@@ -28,7 +28,7 @@ Figures name the run that made them.
      - high
      - A shunt stub of 49 pH at the termination node and a fixed 44 Ω, 210 µm feed line in pad_feed.sp, every element at Q 15.
      - s11 row at every corner; loss_db printed by the s11 bench and held by the pad_loss row; function_typical.
-     - Met. S11 −12.19, −10.65 and −10.44 dB and loss −0.02, 1.27 and −0.99 dB at typical, slow_cold and fast_hot; function_typical 8.40 mV (.ci/run on a clean clone of a11c22f).
+     - Met. S11 −12.19, −10.65 and −10.44 dB and loss −0.02, 1.27 and −0.99 dB at typical, slow_cold and fast_hot; function_typical 8.40 mV (.ci/run on a clean clone of a11c22f). With the drawn core and the network retuned to a 25 Ω, 290 µm line, a 17 pH stub and a 450 pH stub at the pad, S11 −15.20, −12.59 and −12.41 dB, loss 0.43, 1.47 and −0.03 dB, and function_typical 7.79 mV (.ci/run on a clean clone of d613d06).
    * - R3
      - Transient length: the closed-loop pole and a 77 GHz carrier make detect far longer than its budget.
      - high
@@ -40,7 +40,7 @@ Figures name the run that made them.
      - medium
      - None in this circuit: the termination stays rsil as the specification names it, and every other term is held within ±0.4 dB.
      - The locked corners are now the rsil crossings (see T3), so every row meets them; the short benches at four further crossings of supply and temperature.
-     - Met. Conformance 1.152 dB at slow_cold and 0.496 dB at fast_hot (.ci/run on a clean clone of a11c22f). The short benches met every row at fast_hot with 1.08 V, slow_cold with 1.32 V, slow_cold at 125 °C and fast_hot at −40 °C (`signoff sim signoff/sigil_watch.toml s11 loops offset power startup --corner fast_hot --at vdd=1.08` and the like). At four corners that skew res and cap against the MOS and HBT, every such row is met as well, with S11 no worse than −12.12 dB and pm_cm no lower than 74.8° (`make crossings` on e48d18a, extracted core). detect and flat at the crossings were not run, and signoff/pending lists them.
+     - Met. Conformance 1.152 dB at slow_cold and 0.496 dB at fast_hot (.ci/run on a clean clone of a11c22f), and 0.912 and 0.700 dB on the extracted core with the retuned input network, which meets the stretch row from −15 to +5 dBm at every corner (.ci/run on a clean clone of d613d06). The short benches met every row at fast_hot with 1.08 V, slow_cold with 1.32 V, slow_cold at 125 °C and fast_hot at −40 °C (`signoff sim signoff/sigil_watch.toml s11 loops offset power startup --corner fast_hot --at vdd=1.08` and the like). At four corners that skew res and cap against the MOS and HBT, every such row is met as well, with S11 no worse than −14.53 dB, pm_cm no lower than 74.8° and the model within 0.224 dB of the transistors (`make crossings` on d04e395, extracted core; at fast_hot_crossed the model bench needed 90 minutes, because its whole-circuit transient costs 22.8 ms a timepoint there). detect and flat, the whole circuit's long benches, were not run at the crossings.
    * - R5
      - Common-mode loop with two low poles, from the rhigh sensing and the large fold sinks.
      - medium
@@ -106,7 +106,7 @@ Figures name the run that made them.
      - high
      - The locked corners now pair res bcs with slow_cold and res wcs with fast_hot, and the input network was retuned for them.
      - every row at the new corners.
-     - Met, with the stretch rows conformance_stretch (1.152 dB at slow_cold) and s11_stretch (−10.65 and −10.44 dB) missed and listed (.ci/run on a clean clone of a11c22f).
+     - Met, with the stretch rows conformance_stretch (1.152 dB at slow_cold) and s11_stretch (−10.65 and −10.44 dB) missed and listed (.ci/run on a clean clone of a11c22f). Both stretch rows are met on the extracted core since the input network's retune, with 0.912 dB and −12.41 dB at worst (.ci/run on a clean clone of d613d06).
    * - T4
      - The ota's gain was gm times a load of about 70 kΩ, so the loop gain was 19 to 23 dB and the closed-loop gain fell with temperature.
      - medium

@@ -27,43 +27,47 @@ doc/layout.rst describes the floorplan, the matching and the inductance estimate
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of 759f38a, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
+The figures below come from `.ci/run` on a clean clone of d613d06, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C) and fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C).
 The resistor skew is paired against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot.
-The corner columns are the extracted core's, and the last figure column gives the worst corner of the schematic with estimated wire loads, from the clean-clone run of a11c22f.
+Every figure is the extracted core's, except those of the model and model_lag rows, which come from the Verilog-A model and its command bench (the rectifier and its bias simulated from their schematic, the rest of the detector with the extracted core).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same rows from the same run with their sources.
 
-| row | limit | typical | slow_cold | fast_hot | schematic, worst | state |
-|---|---|---|---|---|---|---|
-| conformance, −20 to +5 dBm | ≤ 2 dB | 0.093 | 1.011 | 0.352 | 1.152 | met |
-| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.093 | 1.011 | 0.274 | 1.152 | missed at slow_cold (stretch), pending |
-| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 7.857 |  |  | 8.396 | met |
-| function, smallest step of outp − outn | ≥ 2 mV | 7.545 | 7.094 | 7.094 | 7.689 | met |
-| s11, 72 to 82 GHz | ≤ −8 dB | −12.20 | −10.50 | −11.76 | −10.44 | met |
-| s11_stretch | ≤ −12 dB | −12.20 | −10.50 | −11.76 | −10.44 | missed at slow_cold and fast_hot (stretch), pending |
-| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 0.353 | 0.467 | 0.990 | 0.708 | met |
-| offset, 3σ of 30 samples at the emitters | ±4 mV | 2.89 |  |  | 3.06 | met |
-| pm_dm | ≥ 50° | 86.3 | 86.4 | 86.2 | 87.1 | met |
-| pm_cm | ≥ 50° | 77.0 | 76.6 | 77.7 | 74.9 | met |
-| power at 1.2 V | ≤ 240 µW | 200.0 |  |  | 201.1 | met |
-| startup | ≤ 20 µs | 1.06 | 1.02 | 0.97 | 0.80 | met |
-| model, Verilog-A against the transistors | ≤ 1 dB |  |  |  |  | not built, pending |
-| iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.880 | 0.710 | 1.060 | 0.710 | met |
-| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.26 | 1.43 | −0.47 | 1.27 | met |
-| offset_nominal, without mismatch | ±1 mV | 0.0003 | 0.0008 | −0.0008 | −0.007 | met |
-| offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.30 |  |  | 3.04 | met |
-| pm_dm, core alone (sigil_core) | ≥ 50° | 86.2 | 86.3 | 86.2 | | met |
+| row | limit | typical | slow_cold | fast_hot | state |
+|---|---|---|---|---|---|
+| conformance, −20 to +5 dBm | ≤ 2 dB | 0.092 | 0.912 | 0.700 | met |
+| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.092 | 0.912 | 0.534 | met (stretch) |
+| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 7.792 |  |  | met |
+| function, smallest step of outp − outn | ≥ 2 mV | 7.475 | 7.138 | 6.525 | met |
+| s11, 72 to 82 GHz | ≤ −8 dB | −15.20 | −12.59 | −12.41 | met |
+| s11_stretch | ≤ −12 dB | −15.20 | −12.59 | −12.41 | met (stretch) |
+| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 0.803 | 0.301 | 1.888 | met |
+| offset, 3σ of 30 samples at the emitters | ±4 mV | 2.89 |  |  | met |
+| pm_dm | ≥ 50° | 86.3 | 86.4 | 86.2 | met |
+| pm_cm | ≥ 50° | 77.0 | 76.6 | 77.7 | met |
+| power at 1.2 V | ≤ 240 µW | 200.0 |  |  | met |
+| startup | ≤ 20 µs | 1.06 | 1.02 | 0.97 | met |
+| model, Verilog-A against the transistors at −10 dBm | ≤ 1 dB | 0.176 | 0.005 | 0.292 | met (model) |
+| model_lag, fitted envelope lag | ≤ 50 ns | 22.4 | 20.2 | 25.9 | met (model) |
+| iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.880 | 0.710 | 1.060 | met |
+| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.43 | 1.47 | −0.03 | met |
+| offset_nominal, without mismatch | ±1 mV | 0.0003 | 0.0008 | −0.0008 | met |
+| offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.30 |  |  | met |
+| pm_dm, core alone (sigil_core) | ≥ 50° | 86.2 | 86.3 | 86.2 | met |
 
-iref_headroom, pad_loss, offset_nominal and offset_100 are the project's own rows.
+iref_headroom, pad_loss, offset_nominal, offset_100 and model_lag are the project's own rows.
 The last row is the locked row of signoff/sigil_core.toml, which also holds the core's DRC (no errors), LVS (a match) and extraction.
-The runs end SIGNOFF PASS for the core and SIGNOFF OPEN for the whole detector, because the model row and the stretch rows are open, and signoff/pending lists them with every other open item.
+The runs end SIGNOFF PASS for the core and SIGNOFF_WATCH_VERDICT for the whole detector.
 Every binding row has 20% of margin against its limit except power, at 17%, which the input pair's 20 µA buys for the loop gain.
 The project's own offset_100 has 18%, because its 100 samples give a 3σ of 3.30 mV where the offset row's 30 give 2.89 mV.
-Conformance at slow_cold is set by the termination, whose 34 Ω lowers the voltage at the junction by about 1.2 dB from typical, and misses the stretch row by 0.011 dB.
-The law was refitted on the extracted core (`make law`, typical), with a worst fit error of 0.058 dB.
+The conformance stretch row is met with 0.088 dB to spare at slow_cold, where rsil's 34 Ω lowers the voltage at the junction; the 25 Ω feed line and the shunt stub at the pad hold it, at the cost of flatness, which rose from 0.990 to 1.888 dB at fast_hot ("Design failures", section "Stretch rows for S11 and conformance missed").
+The law was refitted on the extracted core with this input network (`make law`, typical), with a worst fit error of 0.052 dB.
+The model reads 0.176, 0.005 and 0.292 dB above the transistors at −10 dBm and 77 GHz, input-referred, at typical, slow_cold and fast_hot.
 
 The offset is referred to the emitters through the gain measured in each sample, by a second operating point with 0.4 µA into e1.
-The planted faults tests/faults/balance_on_e1.patch, tests/faults/startup_dead_bias.patch and tests/faults/b1_landing_size.patch are caught by the offset_nominal, startup and pad_loss rows in the same run.
+The planted faults tests/faults/balance_on_e1.patch, tests/faults/startup_dead_bias.patch, tests/faults/b1_landing_size.patch and tests/faults/c1_decade_low.patch are caught by the offset_nominal, startup, pad_loss and model_lag rows in the same run.
 The first two are circuit slips carried into the layout script, and the third is a layout slip.
+The fourth is a circuit slip in the sizing targets, C1 a decade low, which `make size layout` carries into the drawn core; it moves the envelope lag that the model bench fits from 20.2 to 25.9 ns to 277.9 to 291.7 ns over the three corners (the fault runs of the same sign-off).
 
 `make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gives the input-referred error budget:
 
