@@ -70,7 +70,9 @@ crossings: venv osdi
 			--out build/crossings/$$bench || status=1; \
 	done; exit $$status
 
+# the sweep tests run signoff sim on the whole detector, which takes the extracted core
 test: venv
+	@test -f build/extracted/core_merged.spice || $(MAKE) layout
 	$(PY) -m pytest -q tests
 
 signoff: venv size layout osdi

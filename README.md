@@ -27,7 +27,7 @@ doc/layout.rst describes the floorplan, the matching and the inductance estimate
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of d613d06, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
+The figures below come from `.ci/run` on a clean clone of e4f84e5, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C) and fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C).
 The resistor skew is paired against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot.
 Every figure is the extracted core's, except those of the model and model_lag rows, which come from the Verilog-A model and its command bench (the rectifier and its bias simulated from their schematic, the rest of the detector with the extracted core).
@@ -57,7 +57,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same rows from 
 
 iref_headroom, pad_loss, offset_nominal, offset_100 and model_lag are the project's own rows.
 The last row is the locked row of signoff/sigil_core.toml, which also holds the core's DRC (no errors), LVS (a match) and extraction.
-The runs end SIGNOFF PASS for the core and SIGNOFF_WATCH_VERDICT for the whole detector.
+The runs end SIGNOFF PASS for the core and SIGNOFF PASS for the whole detector, with the four planted faults caught.
 Every binding row has 20% of margin against its limit except power, at 17%, which the input pair's 20 µA buys for the loop gain.
 The project's own offset_100 has 18%, because its 100 samples give a 3σ of 3.30 mV where the offset row's 30 give 2.89 mV.
 The conformance stretch row is met with 0.088 dB to spare at slow_cold, where rsil's 34 Ω lowers the voltage at the junction; the 25 Ω feed line and the shunt stub at the pad hold it, at the cost of flatness, which rose from 0.990 to 1.888 dB at fast_hot ("Design failures", section "Stretch rows for S11 and conformance missed").
@@ -98,7 +98,7 @@ The testbenches feed it from a PMOS mirror on vdd with a 10 MΩ source resistanc
 Two commands set up the work and run it:
 
     make sim          # one detector transient at typical: zero RF, then -10 dBm at 77 GHz
-    make test         # the measurement package's tests
+    make test         # the measurement package's tests, after make layout if the core is not yet drawn
 
 `make sim CORNER=slow TEMP=125 PIN=-20` picks another corner, temperature and level, and FREQ and VDD are set the same way.
 CORNER is typical, slow (slow_cold) or fast (fast_hot), and every target runs its benches through `signoff sim` at the locked corners.
@@ -132,9 +132,10 @@ detect dwells 20 ns at zero RF and 80 ns at each level, and flat 100 ns on the f
 Against runs of the same circuit at typical with 160 ns a level (detect) and 320 ns plus 160 ns a carrier (flat), the shorter dwells read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat (schematic, a11c22f).
 Magic extracts every MOS finger as a device of its own, which made a timepoint of the whole circuit cost 3.8 ms against 2.0 to 2.2 ms on the schematic.
 `make layout` therefore joins the fingers back into the schematic's devices and drops the shorted dummies (tools/merge_fingers.py), keeping every extracted capacitance, and the whole-detector sign-off simulates that netlist.
-detect took 18.1 to 20.9 min a corner (1087 to 1252 s of transient, 2.4 to 2.7 ms a timepoint) and flat 8.0 to 9.4 min (482 to 567 s) in the clean-clone run of 759f38a, whose whole `.ci/run` took 23 min (1386 s) on 8 cores with the layout, both sign-offs and the tests.
-The clean-clone runs of 3c4f3b0 and c8747dc, on the same joined-finger netlist, gave up to 22.6 min for detect, 9.9 min for flat and 25 min for the whole run.
-Both are over the plan's 10 and 6 min, and signoff/pending lists them.
+In the clean-clone run of e4f84e5, detect took 14.0 to 18.7 min a corner (842 to 1122 s of transient, 462 041 timepoints at 1.8 to 2.4 ms) and flat 6.2 to 7.2 min (371 to 432 s, 196 820 timepoints at 1.9 to 2.2 ms).
+The model bench took 5.2 to 5.9 min a corner, the whole-detector rows 19 min (1126 s) and its four fault runs 10 min (626 s), on 8 cores, and the whole `.ci/run` took 30 min (1813 s) with the layout, both sign-offs and the tests.
+Earlier clean-clone runs on the joined-finger netlist, before the input network's retune, gave up to 22.6 min for detect and 9.9 min for flat (3c4f3b0 and c8747dc) at 2.5 to 2.9 ms a timepoint (e48d18a); which share of the change comes from the network and which from the machine was not measured.
+detect and flat are over the plan's 10 and 6 min, and signoff/pending lists them as out of reach ("Design failures", sections "Detect over its CPU budget" and "Flat over its CPU budget").
 
 ## Documents
 
