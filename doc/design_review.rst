@@ -28,7 +28,7 @@ Figures name the run that made them.
      - high
      - A shunt stub of 49 pH at the termination node and a fixed 44 Ω, 210 µm feed line in pad_feed.sp, every element at Q 15.
      - s11 row at every corner; loss_db printed by the s11 bench and held by the pad_loss row; function_typical.
-     - Met. S11 −12.19, −10.65 and −10.44 dB and loss −0.02, 1.27 and −0.99 dB at typical, slow_cold and fast_hot; function_typical 8.40 mV (.ci/run on a clean clone of a11c22f). With the drawn core and the network retuned to a 25 Ω, 290 µm line, a 17 pH stub and a 450 pH stub at the pad, S11 −15.20, −12.59 and −12.41 dB, loss 0.43, 1.47 and −0.03 dB, and function_typical 7.79 mV (.ci/run on a clean clone of e4f84e5).
+     - Met. S11 −12.19, −10.65 and −10.44 dB and loss −0.02, 1.27 and −0.99 dB at typical, slow_cold and fast_hot; function_typical 8.40 mV (.ci/run on a clean clone of a11c22f). With the drawn core and the network retuned to a 25 Ω, 290 µm line, a 17 pH stub and a 450 pH stub at the pad, S11 −15.20, −12.59 and −12.41 dB, loss 0.43, 1.47 and −0.03 dB, and function_typical 7.79 mV (.ci/run on a clean clone of adf65f9).
    * - R3
      - Transient length: the closed-loop pole and a 77 GHz carrier make detect far longer than its budget.
      - high
@@ -40,7 +40,7 @@ Figures name the run that made them.
      - medium
      - None in this circuit: the termination stays rsil as the specification names it, and every other term is held within ±0.4 dB.
      - The locked corners are now the rsil crossings (see T3), so every row meets them; the short benches at four further crossings of supply and temperature.
-     - Met. Conformance 1.152 dB at slow_cold and 0.496 dB at fast_hot (.ci/run on a clean clone of a11c22f), and 0.912 and 0.700 dB on the extracted core with the retuned input network, which meets the stretch row from −15 to +5 dBm at every corner (.ci/run on a clean clone of e4f84e5). The short benches met every row at fast_hot with 1.08 V, slow_cold with 1.32 V, slow_cold at 125 °C and fast_hot at −40 °C (`signoff sim signoff/sigil_watch.toml s11 loops offset power startup --corner fast_hot --at vdd=1.08` and the like). At four corners that skew res and cap against the MOS and HBT, every such row is met as well, with S11 no worse than −14.53 dB, pm_cm no lower than 74.8° and the model within 0.224 dB of the transistors (`make crossings` on d04e395, extracted core; at fast_hot_crossed the model bench needed 90 minutes, because its whole-circuit transient costs 22.8 ms a timepoint there). detect and flat, the whole circuit's long benches, were not run at the crossings.
+     - Met. Conformance 1.152 dB at slow_cold and 0.496 dB at fast_hot (.ci/run on a clean clone of a11c22f), and 0.912 and 0.700 dB on the extracted core with the retuned input network, which meets the stretch row from −15 to +5 dBm at every corner (.ci/run on a clean clone of adf65f9). The short benches met every row at fast_hot with 1.08 V, slow_cold with 1.32 V, slow_cold at 125 °C and fast_hot at −40 °C (`signoff sim signoff/sigil_watch.toml s11 loops offset power startup --corner fast_hot --at vdd=1.08` and the like). At four corners that skew res and cap against the MOS and HBT, every such row is met as well, with S11 no worse than −14.53 dB, pm_cm no lower than 74.8° and the model within 0.224 dB of the transistors (`make crossings` on d04e395, extracted core; at fast_hot_crossed the model bench needed 90 minutes, because its whole-circuit transient costs 22.8 ms a timepoint there). detect and flat, the whole circuit's long benches, were not run at the crossings.
    * - R5
      - Common-mode loop with two low poles, from the rhigh sensing and the large fold sinks.
      - medium
@@ -106,7 +106,7 @@ Figures name the run that made them.
      - high
      - The locked corners now pair res bcs with slow_cold and res wcs with fast_hot, and the input network was retuned for them.
      - every row at the new corners.
-     - Met, with the stretch rows conformance_stretch (1.152 dB at slow_cold) and s11_stretch (−10.65 and −10.44 dB) missed and listed (.ci/run on a clean clone of a11c22f). Both stretch rows are met on the extracted core since the input network's retune, with 0.912 dB and −12.41 dB at worst (.ci/run on a clean clone of e4f84e5).
+     - Met, with the stretch rows conformance_stretch (1.152 dB at slow_cold) and s11_stretch (−10.65 and −10.44 dB) missed and listed (.ci/run on a clean clone of a11c22f). Both stretch rows are met on the extracted core since the input network's retune, with 0.912 dB and −12.41 dB at worst (.ci/run on a clean clone of adf65f9).
    * - T4
      - The ota's gain was gm times a load of about 70 kΩ, so the loop gain was 19 to 23 dB and the closed-loop gain fell with temperature.
      - medium
@@ -124,7 +124,7 @@ Figures name the run that made them.
      - medium
      - A dwell of 20 ns at zero RF and 80 ns a level in detect, and of 100 ns on the first carrier and 50 ns on each later one in flat. The extracted core is simulated with its MOS fingers joined into the schematic's devices and its shorted dummies dropped, every capacitance kept.
      - CI's time; each cut against a run of the same circuit at typical with the old dwells (`signoff sim signoff/sigil_watch.toml detect --corner typical --at zero_dwell=40n --at dwell=160n`, and flat with first=320n and dwell=160n).
-     - Over the plan's budget and listed in signoff/pending. On the extracted core, detect took 18.1 to 20.9 min a corner, flat 8.0 to 9.4 min and the whole CI 23 min (.ci/run on a clean clone of 759f38a), and up to 22.6, 9.9 and 25 min in the runs of 3c4f3b0 and c8747dc; Magic's finger-by-finger netlist had cost 3.8 ms a timepoint against 2.0 ms after the fingers were joined. With the retuned input network, detect took 14.0 to 18.7 min, flat 6.2 to 7.2 min, the model bench 5.2 to 5.9 min and the whole CI 30 min (.ci/run on a clean clone of e4f84e5). Three cuts of each bench's step, tolerance and dwells moved a reading by 0.06 dB or more at slow_cold, so both budgets are listed as out of reach ("Design failures", sections "Detect over its CPU budget" and "Flat over its CPU budget"). The cuts read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat at typical (schematic).
+     - Over the plan's budget and listed in signoff/pending. On the extracted core, detect took 18.1 to 20.9 min a corner, flat 8.0 to 9.4 min and the whole CI 23 min (.ci/run on a clean clone of 759f38a), and up to 22.6, 9.9 and 25 min in the runs of 3c4f3b0 and c8747dc; Magic's finger-by-finger netlist had cost 3.8 ms a timepoint against 2.0 ms after the fingers were joined. With the retuned input network, detect took 12.5 to 16.5 min, flat 5.4 to 6.0 min (362 s at fast_hot), the model bench 4.5 to 5.3 min and the whole CI 28 min (.ci/run on a clean clone of adf65f9), and detect 14.0 to 18.7 min and flat 6.2 to 7.2 min in the run of e4f84e5. Three cuts of each bench's step, tolerance and dwells moved a reading by 0.06 dB or more at slow_cold, so both budgets are listed as out of reach ("Design failures", sections "Detect over its CPU budget" and "Flat over its CPU budget"). The cuts read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat at typical (schematic).
    * - T7
      - tools/sim.py ran every corner at 1.2 V with a corner table of its own, printed no reading, and passed bad arguments to ngspice.
      - low

@@ -240,7 +240,7 @@ No cut held the readings at slow_cold, so none was run at the other corners.
 
 The readings need about 12 points a cycle and the whole 500 ns, that is 462 000 timepoints, to hold within 0.02 dB.
 At 2.5 to 2.9 ms a timepoint that is 19 to 22 min a corner, and the plan's 10 min would need a timepoint of 1.3 ms, under half of today's, so the budget cannot be met by the bench's step, tolerances or dwells.
-With the pad stub and the 25 Ω feed line, detect took 842, 995 and 1122 s of transient at typical, slow_cold and fast_hot, 1.8 to 2.4 ms a timepoint, which is still over 10 min at every corner (clean-clone sign-off of e4f84e5).
+With the pad stub and the 25 Ω feed line, detect took 842, 995 and 1122 s of transient at typical, slow_cold and fast_hot, 1.8 to 2.4 ms a timepoint (clean-clone sign-off of e4f84e5), and 749, 865 and 990 s, 1.6 to 2.1 ms a timepoint, in the next one (adf65f9), which is still over 10 min at every corner.
 The bench is unchanged, and signoff/pending keeps the budget open.
 
 Flat over its CPU budget
@@ -301,7 +301,10 @@ reltol at its default of 1e-3, run alone on another machine of the same kind, to
 The shorter dwells read each carrier earlier in its settling, which in the sign-off still rose at 72 and 77 GHz and fell at 82 GHz (drifts of +0.060, +0.030 and −0.063 mV), so the readings moved both ways.
 No cut held the readings at slow_cold within 0.02 dB, so none was run at the other corners, and the bench is unchanged.
 The readings need the 196 820 timepoints of 12 points a cycle over 200 ns, and the plan's 6 min would need a timepoint of 1.8 ms where slow_cold takes 2.5 to 2.9 ms, so the budget cannot be met by the bench's step, tolerances or dwells either.
-With the pad stub and the 25 Ω feed line, flat took 371, 412 and 432 s of transient at typical, slow_cold and fast_hot, 1.9 to 2.2 ms a timepoint against the 1.83 ms that 6 min allows, so it is over its budget at every corner, by 3% at typical and 20% at fast_hot (clean-clone sign-off of e4f84e5).
+With the pad stub and the 25 Ω feed line, flat took 371, 412 and 432 s of transient at typical, slow_cold and fast_hot, 1.9 to 2.2 ms a timepoint against the 1.83 ms that 6 min allows (clean-clone sign-off of e4f84e5).
+The next clean-clone sign-off (adf65f9), with the same netlist and bench, took 325, 354 and 362 s at 1.65 to 1.84 ms, so flat met 6 min at typical and slow_cold and missed it by 2 s at fast_hot.
+A timepoint's cost moved by 11 to 19% between the two runs, so flat meets or misses its budget by run, and a margin of that size would need a cut that none of the three above gives without moving a reading.
+Joining the 64 unit HBTs and their unit sinks into two devices with a multiplier would cut the device load, but was not tried, because the offset rows draw each unit's mismatch on its own instance.
 The bench is unchanged, and signoff/pending keeps the budget open.
 
 Stretch rows for S11 and conformance missed

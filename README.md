@@ -27,7 +27,7 @@ doc/layout.rst describes the floorplan, the matching and the inductance estimate
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of e4f84e5, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
+The figures below come from `.ci/run` on a clean clone of adf65f9, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C) and fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C).
 The resistor skew is paired against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot.
 Every figure is the extracted core's, except those of the model and model_lag rows, which come from the Verilog-A model and its command bench (the rectifier and its bias simulated from their schematic, the rest of the detector with the extracted core).
@@ -132,10 +132,12 @@ detect dwells 20 ns at zero RF and 80 ns at each level, and flat 100 ns on the f
 Against runs of the same circuit at typical with 160 ns a level (detect) and 320 ns plus 160 ns a carrier (flat), the shorter dwells read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat (schematic, a11c22f).
 Magic extracts every MOS finger as a device of its own, which made a timepoint of the whole circuit cost 3.8 ms against 2.0 to 2.2 ms on the schematic.
 `make layout` therefore joins the fingers back into the schematic's devices and drops the shorted dummies (tools/merge_fingers.py), keeping every extracted capacitance, and the whole-detector sign-off simulates that netlist.
-In the clean-clone run of e4f84e5, detect took 14.0 to 18.7 min a corner (842 to 1122 s of transient, 462 041 timepoints at 1.8 to 2.4 ms) and flat 6.2 to 7.2 min (371 to 432 s, 196 820 timepoints at 1.9 to 2.2 ms).
-The model bench took 5.2 to 5.9 min a corner, the whole-detector rows 19 min (1126 s) and its four fault runs 10 min (626 s), on 8 cores, and the whole `.ci/run` took 30 min (1813 s) with the layout, both sign-offs and the tests.
-Earlier clean-clone runs on the joined-finger netlist, before the input network's retune, gave up to 22.6 min for detect and 9.9 min for flat (3c4f3b0 and c8747dc) at 2.5 to 2.9 ms a timepoint (e48d18a); which share of the change comes from the network and which from the machine was not measured.
-detect and flat are over the plan's 10 and 6 min, and signoff/pending lists them as out of reach ("Design failures", sections "Detect over its CPU budget" and "Flat over its CPU budget").
+In the clean-clone run of adf65f9, detect took 12.5 to 16.5 min a corner (749 to 990 s of transient, 462 041 timepoints at 1.6 to 2.1 ms) and flat 5.4 to 6.0 min (325 to 362 s, 196 820 timepoints at 1.65 to 1.84 ms).
+The model bench took 4.5 to 5.3 min a corner, the whole-detector rows 17 min (992 s) and its four fault runs 11 min (631 s), on 8 cores, and the whole `.ci/run` took 28 min (1683 s) with the layout, both sign-offs and the tests.
+The clean-clone run of e4f84e5, the same design and benches, took 14.0 to 18.7 min for detect and 6.2 to 7.2 min for flat, so the time of a timepoint moved by 11 to 19% between the two runs.
+Earlier clean-clone runs on the joined-finger netlist, before the input network's retune, gave up to 22.6 min for detect and 9.9 min for flat (3c4f3b0 and c8747dc) at 2.5 to 2.9 ms a timepoint (e48d18a).
+How much of that change comes from the network and how much from the machine was not measured.
+detect is over the plan's 10 min at every corner and flat over its 6 min at fast_hot, by 2 s in the last run, and signoff/pending lists them as out of reach ("Design failures", sections "Detect over its CPU budget" and "Flat over its CPU budget").
 
 ## Documents
 
