@@ -4,15 +4,19 @@
 
 .param vdd=1.2
 .param freq=77e9
+.param points=12
 * The zero-RF level starts from the operating point, so it needs only its window.
 * A level reads within 0.1 dB of its 160 ns value after 80 ns, at the slowest corner.
 .param zero_dwell=20n
 .param dwell=80n
 .param edge=1n
 
-* trapezoidal steps of a twelfth of a carrier cycle
+* trapezoidal steps of a twelfth of the carrier's cycle, the carrier prewarped for them
 * Gear damps the carrier at the junction and the default reltol moves the rectified level by tens of percent, so both are set here over the sign-off defaults.
-.option reltol=2e-4 trtol=50 method=trap
+.option reltol=2e-4 trtol=50 method=trap klu
+.param step={cycle_step(freq,points)}
+.param drive_freq={prewarp(freq,step)}
+.param seen_hz={seen(drive_freq,step)}
 
 * available power p gives an open-circuit peak of sqrt(8*50*p)
 .func peak(dbm) {sqrt(0.4*pwr(10, dbm/10))}
@@ -26,7 +30,7 @@ venv env 0 pwl(0 0 {zero_dwell} 0 {zero_dwell+edge} {peak(-20)} {finish(1)} {pea
 + {finish(1)+edge} {peak(-15)} {finish(2)} {peak(-15)} {finish(2)+edge} {peak(-10)} {finish(3)} {peak(-10)}
 + {finish(3)+edge} {peak(-5)} {finish(4)} {peak(-5)} {finish(4)+edge} {peak(0)} {finish(5)} {peak(0)}
 + {finish(5)+edge} {peak(5)})
-vcarrier carrier 0 sin(0 1 {freq})
+vcarrier carrier 0 sin(0 1 {drive_freq})
 brf source 0 v = v(env)*v(carrier)
 rsource source rfin 50
 
@@ -67,8 +71,10 @@ bemitters emitters 0 v = v(xdut.xcore.e1) - v(xdut.xcore.e2)
 .meas tran late6 avg v(output) from={finish(6)-0.1*dwell} to={finish(6)}
 
 .meas tran stop_s param='zero_dwell+6*dwell'
+.meas tran freq_hz param='seen_hz'
+.meas tran drive_hz param='drive_freq'
 .save v(outp) v(outn) v(output) v(emitters)
-.tran 1n {finish(6)} 0 {1/(12*freq)}
+.tran 1n {finish(6)} 0 {step}
 
 .control
 set num_threads=1

@@ -7,10 +7,15 @@
 .param first=100n
 .param dwell=50n
 .param edge=1n
+.param points=12
 .param amplitude={sqrt(0.4*pwr(10, -10/10))}
 
-* trapezoidal steps of a twelfth of the fastest carrier's cycle, as in detect
-.option reltol=2e-4 trtol=50 method=trap
+* trapezoidal steps of a twelfth of the fastest carrier's cycle
+* One step serves the three carriers, so each is prewarped by its own points a cycle.
+.option reltol=2e-4 trtol=50 method=trap klu
+.param step={cycle_step(82e9,points)}
+.param drive72={prewarp(72e9,step)} drive77={prewarp(77e9,step)} drive82={prewarp(82e9,step)}
+.param seen72={seen(drive72,step)} seen77={seen(drive77,step)} seen82={seen(drive82,step)}
 
 vdd vdd 0 {vdd}
 vref supply 0 {vdd}
@@ -20,9 +25,9 @@ xref supply iref reference_source
 venv72 env72 0 pwl(0 0 {edge} {amplitude} {first} {amplitude} {first+edge} 0)
 venv77 env77 0 pwl(0 0 {first} 0 {first+edge} {amplitude} {first+dwell} {amplitude} {first+dwell+edge} 0)
 venv82 env82 0 pwl(0 0 {first+dwell} 0 {first+dwell+edge} {amplitude})
-vcarrier72 carrier72 0 sin(0 1 72e9)
-vcarrier77 carrier77 0 sin(0 1 77e9)
-vcarrier82 carrier82 0 sin(0 1 82e9)
+vcarrier72 carrier72 0 sin(0 1 {drive72})
+vcarrier77 carrier77 0 sin(0 1 {drive77})
+vcarrier82 carrier82 0 sin(0 1 {drive82})
 brf source 0 v = v(env72)*v(carrier72) + v(env77)*v(carrier77) + v(env82)*v(carrier82)
 rsource source rfin 50
 
@@ -43,8 +48,11 @@ boutput output 0 v = v(outp) - v(outn)
 .meas tran late82 avg v(output) from={first+1.9*dwell} to={first+2*dwell}
 
 .meas tran stop_s param='first+2*dwell'
+.meas tran freq72_hz param='seen72'
+.meas tran freq77_hz param='seen77'
+.meas tran freq82_hz param='seen82'
 .save v(outp) v(outn) v(output)
-.tran 1n {first+2*dwell} 0 {1/(12*82e9)}
+.tran 1n {first+2*dwell} 0 {step}
 
 .control
 set num_threads=1

@@ -5,14 +5,18 @@
 .param vdd=1.2
 .param pin=-10
 .param freq=77e9
+.param points=12
 .param zero_dwell=40n
 .param dwell=250n
 .param edge=1n
 * no blank inside this expression, or signoff sim takes the deck for one that never uses pin
 .param amplitude={sqrt(0.4*pwr(10,pin/10))}
 
-* trapezoidal steps of a twelfth of a carrier cycle, as in detect
-.option reltol=2e-4 trtol=50 method=trap
+* trapezoidal steps of a twelfth of the carrier's cycle, the carrier prewarped for them, as in detect
+.option reltol=2e-4 trtol=50 method=trap klu
+.param step={cycle_step(freq,points)}
+.param drive_freq={prewarp(freq,step)}
+.param seen_hz={seen(drive_freq,step)}
 
 vdd vdd 0 {vdd}
 vref supply 0 {vdd}
@@ -20,7 +24,7 @@ xref supply iref reference_source
 
 * the step from zero rf is the largest, so the level dwells longer than in detect
 venv env 0 pwl(0 0 {zero_dwell} 0 {zero_dwell+edge} {amplitude})
-vcarrier carrier 0 sin(0 1 {freq})
+vcarrier carrier 0 sin(0 1 {drive_freq})
 brf source 0 v = v(env)*v(carrier)
 rsource source rfin 50
 
@@ -38,8 +42,10 @@ bemitters emitters 0 v = v(xdut.xcore.e1) - v(xdut.xcore.e2)
 .meas tran late_level avg v(output) from={zero_dwell+0.9*dwell} to={zero_dwell+dwell}
 
 .meas tran stop_s param='zero_dwell+dwell'
+.meas tran freq_hz param='seen_hz'
+.meas tran drive_hz param='drive_freq'
 .save v(outp) v(outn) v(output) v(emitters)
-.tran 1n {zero_dwell+dwell} 0 {1/(12*freq)}
+.tran 1n {zero_dwell+dwell} 0 {step}
 
 .control
 set num_threads=1

@@ -25,6 +25,9 @@ iprobe 0 xdut.xcore.e1 pwl(0 {probe_ua*1u} {step_time} {probe_ua*1u} {step_time+
 .meas tran step_s param='step_time'
 .meas tran step_ua_set param='step_ua'
 
+* klu, because the default solver factors the hot corners' matrix slowly
+.option klu
+
 .control
 set num_threads=1
 save output outp outn vdd xdut.xcore.nsink xdut.xcore.e1 xdut.xcore.e2

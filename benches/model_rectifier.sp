@@ -5,6 +5,7 @@
 .include harness.sp
 
 .param freq=77e9
+.param points=12
 * e1 follows a rising level within a few nanoseconds, because q1 charges filter_1 with the peak current
 .param zero_dwell=5n
 .param dwell=12n
@@ -12,7 +13,11 @@
 .func finish(level) {zero_dwell + level*dwell}
 .param drive1=20m drive2=50m drive3=100m drive4=200m drive5=400m drive6=800m
 
-.option reltol=2e-4 trtol=50 method=trap
+* the carrier prewarped for steps of a twelfth of its cycle, as in detect
+.option reltol=2e-4 trtol=50 method=trap klu
+.param step={cycle_step(freq,points)}
+.param drive_freq={prewarp(freq,step)}
+.param seen_hz={seen(drive_freq,step)}
 
 vdd vdd 0 {vdd}
 vref supply 0 {vdd}
@@ -28,11 +33,11 @@ venv env 0 pwl(0 0 {zero_dwell} 0 {zero_dwell+edge} {drive1} {finish(1)} {drive1
 + {finish(1)+edge} {drive2} {finish(2)} {drive2} {finish(2)+edge} {drive3} {finish(3)} {drive3}
 + {finish(3)+edge} {drive4} {finish(4)} {drive4} {finish(4)+edge} {drive5} {finish(5)} {drive5}
 + {finish(5)+edge} {drive6})
-vcarrier carrier 0 sin(0 1 {freq})
+vcarrier carrier 0 sin(0 1 {drive_freq})
 bdrive b1 b2 v = v(env)*v(carrier)
 bemitters emitters 0 v = v(e1) - v(e2)
-bin_phase in_phase 0 v = (v(b1) - v(e1))*sin(6.283185307179586*freq*time)
-bquadrature quadrature 0 v = (v(b1) - v(e1))*cos(6.283185307179586*freq*time)
+bin_phase in_phase 0 v = (v(b1) - v(e1))*sin(6.283185307179586*drive_freq*time)
+bquadrature quadrature 0 v = (v(b1) - v(e1))*cos(6.283185307179586*drive_freq*time)
 
 .meas tran emit0 avg v(emitters) from={0.6*zero_dwell} to={zero_dwell}
 .meas tran emit1 avg v(emitters) from={finish(1)-0.25*dwell} to={finish(1)}
@@ -44,22 +49,23 @@ bquadrature quadrature 0 v = (v(b1) - v(e1))*cos(6.283185307179586*freq*time)
 .meas tran early1 avg v(emitters) from={finish(1)-0.5*dwell} to={finish(1)-0.25*dwell}
 .meas tran early6 avg v(emitters) from={finish(6)-0.5*dwell} to={finish(6)-0.25*dwell}
 .meas tran stop_s param='finish(6)'
-.meas tran freq_hz param='freq'
-.meas tran in_phase1 integ v(in_phase) from={finish(1)-20/freq} to={finish(1)}
-.meas tran quadrature1 integ v(quadrature) from={finish(1)-20/freq} to={finish(1)}
-.meas tran in_phase2 integ v(in_phase) from={finish(2)-20/freq} to={finish(2)}
-.meas tran quadrature2 integ v(quadrature) from={finish(2)-20/freq} to={finish(2)}
-.meas tran in_phase3 integ v(in_phase) from={finish(3)-20/freq} to={finish(3)}
-.meas tran quadrature3 integ v(quadrature) from={finish(3)-20/freq} to={finish(3)}
-.meas tran in_phase4 integ v(in_phase) from={finish(4)-20/freq} to={finish(4)}
-.meas tran quadrature4 integ v(quadrature) from={finish(4)-20/freq} to={finish(4)}
-.meas tran in_phase5 integ v(in_phase) from={finish(5)-20/freq} to={finish(5)}
-.meas tran quadrature5 integ v(quadrature) from={finish(5)-20/freq} to={finish(5)}
-.meas tran in_phase6 integ v(in_phase) from={finish(6)-20/freq} to={finish(6)}
-.meas tran quadrature6 integ v(quadrature) from={finish(6)-20/freq} to={finish(6)}
+.meas tran freq_hz param='seen_hz'
+.meas tran drive_hz param='drive_freq'
+.meas tran in_phase1 integ v(in_phase) from={finish(1)-20/drive_freq} to={finish(1)}
+.meas tran quadrature1 integ v(quadrature) from={finish(1)-20/drive_freq} to={finish(1)}
+.meas tran in_phase2 integ v(in_phase) from={finish(2)-20/drive_freq} to={finish(2)}
+.meas tran quadrature2 integ v(quadrature) from={finish(2)-20/drive_freq} to={finish(2)}
+.meas tran in_phase3 integ v(in_phase) from={finish(3)-20/drive_freq} to={finish(3)}
+.meas tran quadrature3 integ v(quadrature) from={finish(3)-20/drive_freq} to={finish(3)}
+.meas tran in_phase4 integ v(in_phase) from={finish(4)-20/drive_freq} to={finish(4)}
+.meas tran quadrature4 integ v(quadrature) from={finish(4)-20/drive_freq} to={finish(4)}
+.meas tran in_phase5 integ v(in_phase) from={finish(5)-20/drive_freq} to={finish(5)}
+.meas tran quadrature5 integ v(quadrature) from={finish(5)-20/drive_freq} to={finish(5)}
+.meas tran in_phase6 integ v(in_phase) from={finish(6)-20/drive_freq} to={finish(6)}
+.meas tran quadrature6 integ v(quadrature) from={finish(6)-20/drive_freq} to={finish(6)}
 
 .save v(emitters) v(in_phase) v(quadrature) v(nsink) v(e1) v(e2)
-.tran 1n {finish(6)} 0 {1/(12*freq)}
+.tran 1n {finish(6)} 0 {step}
 
 .control
 set num_threads=1

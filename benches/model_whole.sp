@@ -6,20 +6,24 @@
 
 .param pin=-10
 .param freq=77e9
+.param points=12
 .param zero_dwell=20n
 .param dwell=100n
 .param edge=1n
 .param amplitude={sqrt(0.4*pwr(10,pin/10))}
 
-* trapezoidal steps of a twelfth of a carrier cycle, as in detect
-.option reltol=2e-4 trtol=50 method=trap
+* trapezoidal steps of a twelfth of the carrier's cycle, the carrier prewarped for them, as in detect
+.option reltol=2e-4 trtol=50 method=trap klu
+.param step={cycle_step(freq,points)}
+.param drive_freq={prewarp(freq,step)}
+.param seen_hz={seen(drive_freq,step)}
 
 vdd vdd 0 {vdd}
 vref supply 0 {vdd}
 xref supply iref reference_source
 
 venv env 0 pwl(0 0 {zero_dwell} 0 {zero_dwell+edge} {amplitude})
-vcarrier carrier 0 sin(0 1 {freq})
+vcarrier carrier 0 sin(0 1 {drive_freq})
 brf source 0 v = v(env)*v(carrier)
 rsource source rfin 50
 
@@ -33,11 +37,12 @@ boutput output 0 v = v(outp) - v(outn)
 .meas tran early_level avg v(output) from={zero_dwell+0.8*dwell} to={zero_dwell+0.9*dwell}
 .meas tran late_level avg v(output) from={zero_dwell+0.9*dwell} to={zero_dwell+dwell}
 .meas tran pin_dbm param='pin'
-.meas tran freq_hz param='freq'
 .meas tran stop_s param='zero_dwell+dwell'
+.meas tran freq_hz param='seen_hz'
+.meas tran drive_hz param='drive_freq'
 
 .save v(output) v(outp) v(outn)
-.tran 1n {zero_dwell+dwell} 0 {1/(12*freq)}
+.tran 1n {zero_dwell+dwell} 0 {step}
 
 .control
 set num_threads=1

@@ -27,6 +27,9 @@ cloadn outn 0 1p
 .meas tran e2_v avg v(xdut.xcore.e2) from=1u to=2u
 
 .tran 2n 2u
+* klu, because the default solver factors the hot corners' matrix slowly
+.option klu
+
 .control
 set num_threads=1
 run

@@ -16,6 +16,9 @@ cloadn outn 0 1p
 .save v(vdd) v(outp) v(outn) v(xdut.xcore.nsink) v(xdut.xcore.e1) v(xdut.xcore.e2)
 .tran 5n 40u uic
 
+* klu, because the default solver factors the hot corners' matrix slowly
+.option klu
+
 .control
 set num_threads=1
 run

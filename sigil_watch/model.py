@@ -134,7 +134,7 @@ def fundamental(in_phase, quadrature, frequency, cycles=RECTIFIER_CYCLES):
 def rectifier_levels(folder, thermal):
     _, values = run_deck("model_rectifier", folder)
     post.needed(values, "nsink_v", "e1_v", "e2_v")
-    frequency, = post.needed(values, "freq_hz")
+    frequency, = post.needed(values, "drive_hz")
     levels = range(1, RECTIFIER_LEVELS + 1)
     junction = fundamental(post.series(values, "in_phase", levels), post.series(values, "quadrature", levels), frequency)
     emitters = post.series(values, "emit", range(RECTIFIER_LEVELS + 1))

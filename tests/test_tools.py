@@ -31,9 +31,9 @@ BAD = [
     ("--temp", "-56", "TEMP", "-55 to 150 C"),
     ("--temp", "hot", "TEMP", "-55 to 150 C"),
     ("--temp", "inf", "TEMP", "-55 to 150 C"),
-    ("--corner", "ss", "CORNER", "typical, slow, slow_cold, fast, fast_hot"),
-    ("--corner", "slow_hot", "CORNER", "typical, slow, slow_cold, fast, fast_hot"),
-    ("--corner", "Slow", "CORNER", "typical, slow, slow_cold, fast, fast_hot"),
+    ("--corner", "ss", "CORNER", "typical, slow_cold, fast, fast_hot, slow_hot"),
+    ("--corner", "slow", "CORNER", "typical, slow_cold, fast, fast_hot, slow_hot"),
+    ("--corner", "Slow", "CORNER", "typical, slow_cold, fast, fast_hot, slow_hot"),
     ("--jobs", "0", "JOBS", "1 or more"),
 ]
 
@@ -76,15 +76,17 @@ def test_sweep_refuses_bad_jobs(capsys):
 
 def test_corner_names_are_the_locked_ones():
     locked = [corner["name"] for corner in tomllib.loads(runs.LIMITS.read_text())["corner"]]
-    assert locked == ["typical", "slow_cold", "fast_hot"]
-    assert runs.corner_names() == {"typical": "typical", "slow": "slow_cold", "slow_cold": "slow_cold",
-                                   "fast": "fast_hot", "fast_hot": "fast_hot"}
+    assert locked == ["typical", "slow_cold", "fast_hot", "slow_hot"]
+    # slow names no corner alone, because slow_cold and slow_hot share it
+    assert runs.corner_names() == {"typical": "typical", "slow_cold": "slow_cold", "fast": "fast_hot",
+                                   "fast_hot": "fast_hot", "slow_hot": "slow_hot"}
     assert runs.corners()["slow_cold"] == (1.08, -40.0)
     assert runs.corners()["fast_hot"] == (1.32, 125.0)
+    assert runs.corners()["slow_hot"] == (1.08, 125.0)
 
 
-@pytest.mark.parametrize("given, locked", [("typical", "typical"), ("slow", "slow_cold"), ("slow_cold", "slow_cold"),
-                                           ("fast", "fast_hot"), ("fast_hot", "fast_hot")])
+@pytest.mark.parametrize("given, locked", [("typical", "typical"), ("slow_cold", "slow_cold"), ("fast", "fast_hot"),
+                                           ("fast_hot", "fast_hot"), ("slow_hot", "slow_hot")])
 def test_signoff_sim_gets_the_locked_corner(calls, given, locked):
     assert sim.main(["s11", "--corner", given]) == 1
     assert calls[0]["corner"] == locked and calls[0]["benches"] == ["s11"]
@@ -100,13 +102,13 @@ def test_model_refuses_another_supply_or_temperature(calls, capsys, option):
 
 
 def test_model_runs_the_model_bench_at_the_corner(calls):
-    assert sim.main(["model", "--corner", "slow"]) == 1
+    assert sim.main(["model", "--corner", "slow_cold"]) == 1
     assert calls[0]["benches"] == ["model"] and calls[0]["corner"] == "slow_cold" and calls[0]["at"] == {}
 
 
 def test_level_settings_reach_signoff_sim_and_name_the_folder(calls):
-    sim.main(["level", "--corner", "slow", "--temp", "125", "--pin", "-20", "--jobs", "1"])
-    sim.main(["level", "--corner", "slow", "--temp", "125", "--pin", "-10", "--jobs", "1"])
+    sim.main(["level", "--corner", "slow_cold", "--temp", "125", "--pin", "-20", "--jobs", "1"])
+    sim.main(["level", "--corner", "slow_cold", "--temp", "125", "--pin", "-10", "--jobs", "1"])
     sim.main(["level", "--corner", "fast", "--vdd", "1.08", "--freq", "82e9"])
     first, second, third = calls
     assert first["at"] == {"pin": [-20.0], "freq": [77e9], "temp": [125.0]} and first["cores"] == 1

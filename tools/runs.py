@@ -60,10 +60,14 @@ def corners():
 
 
 def corner_names():
-    """{accepted name: locked corner}: each full name, and its first word (slow for slow_cold)."""
+    """{accepted name: locked corner}: each full name, and its first word where no other corner shares it (fast for
+    fast_hot, but not slow, which slow_cold and slow_hot share)."""
+    locked = list(corners())
     names = {}
-    for name in corners():
-        names.setdefault(name.split("_")[0], name)
+    for name in locked:
+        first = name.split("_")[0]
+        if first != name and sum(other.split("_")[0] == first for other in locked) == 1:
+            names[first] = name
         names[name] = name
     return names
 

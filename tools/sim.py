@@ -112,7 +112,7 @@ def model(corner, cores):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["level", "s11", "model"])
-    parser.add_argument("--corner", default="typical", help="typical, slow (slow_cold) or fast (fast_hot)")
+    parser.add_argument("--corner", default="typical", help="a locked corner: typical, slow_cold, fast_hot or slow_hot (fast for fast_hot)")
     parser.add_argument("--vdd", default="", help="supply in V; empty for the corner's")
     parser.add_argument("--temp", default="", help="temperature in C; empty for the corner's")
     parser.add_argument("--pin", default="-10", help="level in dBm")
