@@ -13,11 +13,13 @@ GDS ?= build/gds/core.gds
 DATASHEET_OPTIONS ?=
 CROSSING_BENCHES := s11 loops offset power startup model_long
 CROSSING_CORNERS := slow_cold_crossed,slow_hot_crossed,fast_hot_crossed,fast_cold_crossed
+# the drawn core, extracted with its MOS fingers joined, which every whole-detector bench simulates
+MERGED := build/extracted/core_merged.spice
 
-# signoff sim at a locked corner; slow and fast stand for slow_cold and fast_hot
-corner_args = --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' --jobs '$(JOBS)'
+# signoff sim at a locked corner, named in full (fast stands for fast_hot)
+corner_args = --corner='$(CORNER)' --temp='$(TEMP)' --vdd='$(VDD)' --jobs='$(JOBS)'
 
-.PHONY: all venv tables size layout osdi model law sim s11 budget crossings test signoff datasheet clean
+.PHONY: all venv tables size layout osdi model law reference sim s11 budget crossings test signoff datasheet clean
 
 all: size
 
@@ -36,10 +38,20 @@ size: venv
 	@test -f build/tables/nmos.csv || $(MAKE) tables
 	$(PY) tools/size.py --targets design/targets --tables build/tables --out design/sizes.spice
 
-layout: venv
-	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PY) layout/core.py
+# draw the core, extract it and join its fingers; make layout always redraws, and the simulation targets redraw
+# only when the script, the design or the sizes are newer than the joined netlist
+define draw
+	PYTHONPYCACHEPREFIX='$(CURDIR)/build/pycache' $(PY) layout/core.py
 	signoff extract -D merged= signoff/sigil_core.toml core
 	$(PY) tools/merge_fingers.py
+endef
+
+layout: venv
+	$(draw)
+
+$(MERGED): $(VENV)/done layout/core.py tools/merge_fingers.py signoff/sigil_core.toml $(wildcard design/*.sp) design/sizes.spice
+	@echo "drawing and extracting the core first, which takes about a minute"
+	$(draw)
 
 osdi: build/model/sigil_watch.osdi
 
@@ -48,31 +60,35 @@ build/model/sigil_watch.osdi: model/sigil_watch.va
 	openvaf $< -o $@
 
 # the model bench at one corner, its sweeps copied under build/model/CORNER
-model: venv osdi
+model: venv osdi $(MERGED)
 	$(PY) tools/sim.py model --corner '$(CORNER)' --jobs '$(JOBS)'
 
-law: venv
+law: venv $(MERGED)
 	$(PY) tools/sweep.py law --jobs '$(JOBS)'
 
-sim: venv
-	$(PY) tools/sim.py level $(corner_args) --pin '$(PIN)' --freq '$(FREQ)'
+# the converged reference at every locked corner, outside CI: about an hour on 8 cores
+reference: venv $(MERGED)
+	$(PY) tools/sweep.py reference --jobs '$(JOBS)'
 
-s11: venv
+# --pin=... so that a negative level is not taken for an option
+sim: venv $(MERGED)
+	$(PY) tools/sim.py level $(corner_args) --pin='$(PIN)' --freq='$(FREQ)'
+
+s11: venv $(MERGED)
 	$(PY) tools/sim.py s11 $(corner_args)
 
-budget: venv
+budget: venv $(MERGED)
 	$(PY) tools/sweep.py budget --jobs '$(JOBS)'
 
 # the short benches with the passives skewed against the transistors, outside CI
-crossings: venv osdi
+crossings: venv osdi $(MERGED)
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner '$(CROSSING_CORNERS)' --samples 0 -j '$(JOBS)' \
 			--out build/crossings/$$bench || status=1; \
 	done; exit $$status
 
 # the sweep tests run signoff sim on the whole detector, which takes the extracted core
-test: venv
-	@test -f build/extracted/core_merged.spice || $(MAKE) layout
+test: venv $(MERGED)
 	$(PY) -m pytest -q tests
 
 signoff: venv size layout osdi

@@ -12,6 +12,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+if not KIT.is_dir():
+    sys.exit(f"layout: there is no ihp-sg13g2 kit under PDK_ROOT={os.environ.get('PDK_ROOT', '/opt/pdk')!r}; "
+             "set PDK_ROOT to the folder that holds ihp-sg13g2")
 KIT_PYTHON = KIT / "libs.tech/klayout/python"
 sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
 

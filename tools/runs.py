@@ -1,7 +1,9 @@
 """Design runs through signoff sim at the locked corners, and what their run folders hold."""
 
 import math
+import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -100,10 +102,25 @@ def label(value):
     return f"{value:g}"
 
 
+def kit():
+    """The kit folder under PDK_ROOT, or an error that names PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        raise RunError(f"there is no ihp-sg13g2 kit under PDK_ROOT={root!r}; set PDK_ROOT to the folder that holds it")
+    return Path(root) / "ihp-sg13g2"
+
+
 def sim(benches, out, corner, at=(), samples=0, cores=2):
-    """Run signoff sim; return its output. Its runs are left in out/spec/BENCH/POINT/."""
+    """Run signoff sim; return its output. Its runs are left in out/spec/BENCH/POINT/.
+
+    signoff sim writes into out.partial, which replaces out only once it has ended with status 0, so that a failed
+    run leaves the last good one in place; the failed run's folders stay in out.partial for reading."""
+    kit()
     out = Path(out)
-    shown = out.relative_to(ROOT) if out.is_relative_to(ROOT) else out
+    partial = out.with_name(out.name + ".partial")
+    shown = partial.relative_to(ROOT) if partial.is_relative_to(ROOT) else partial
+    if partial.exists():
+        shutil.rmtree(partial)
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner,
                "--samples", str(samples), "-j", str(cores), "--out", str(shown)]
     for name, values in at:
@@ -114,14 +131,16 @@ def sim(benches, out, corner, at=(), samples=0, cores=2):
     except OSError as error:
         raise RunError(f"signoff sim cannot start: {error}") from None
     output = done.stdout + done.stderr
-    if out.is_dir():
-        (out / "signoff.log").write_text(output)
+    partial.mkdir(parents=True, exist_ok=True)
+    (partial / "signoff.log").write_text(output)
 
-    # status 1 is a missed row or a failed run, and signoff sim says which
-    if done.returncode not in (0, 1):
-        raise RunError(f"signoff sim stopped with status {done.returncode}:\n{output.strip()}")
+    # status 1 is a missed row or a failed run, and signoff sim says which; either way its runs are not taken
     if done.returncode:
-        print(f"signoff sim exit status 1 (a row missed or a run failed):\n{output.strip()}", flush=True)
+        raise RunError(f"signoff sim ended with status {done.returncode}, so its runs stay in {shown} and the last "
+                       f"good ones in {out.name}:\n{output.strip()}")
+    if out.exists():
+        shutil.rmtree(out)
+    partial.rename(out)
     return output
 
 

@@ -16,13 +16,13 @@ LAW_FILE = ROOT / "design" / "law.txt"
 def level_figures(run):
     """Outputs at zero rf and at the level, and the drift over the last fifth of the dwell, in volts."""
     values = runs.figures(run)
-    zero, level = post.needed(values, "out_zero", "out_level")
+    zero, level, seen, drive = post.needed(values, "out_zero", "out_level", "freq_hz", "drive_hz")
     drift, = post.drifts(values, ["_level"])
 
     # the rawfile must reach the end of the deck's own dwell
     zero_dwell, dwell = run.value("zero_dwell"), run.value("dwell")
     rawfile.read_plot(run.folder / "level.raw", stop=zero_dwell + dwell)
-    return {"zero": zero, "level": level, "drift": float(drift), "dwell": dwell}
+    return {"zero": zero, "level": level, "drift": float(drift), "dwell": dwell, "seen": seen, "drive": drive}
 
 
 def folder_name(bench, corner, settings):
@@ -55,6 +55,8 @@ def level(corner, vdd, temp, pin, freq, cores):
     used_pin, used_freq = run.value("pin"), run.value("freq")
     found = level_figures(run)
     print(f"level at {corner}: vdd {used_vdd:g} V, {used_temp:g} C, {used_pin:g} dBm, {used_freq / 1e9:g} GHz (from the run's deck)")
+    print(f"  carrier seen             {found['seen'] / 1e9:.4f} GHz by the network, driven at {found['drive'] / 1e9:.4f} GHz "
+          f"for {run.value('points'):g} points a cycle")
     print(f"  outp - outn, zero rf     {1e3 * found['zero']:.4f} mV")
     print(f"  outp - outn, {used_pin:g} dBm   {1e3 * found['level']:.4f} mV")
     print(f"  drift, last fifth        {1e3 * found['drift']:+.4f} mV (of the {1e9 * found['dwell']:g} ns dwell)")
