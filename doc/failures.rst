@@ -351,3 +351,34 @@ Layout fault missed after the input network's retune
 After the retune for the stretch rows, the planted layout fault tests/faults/b1_landing_size.patch no longer failed the s11 row that it was aimed at: S11 read −10.46, −8.30 and −9.34 dB at typical, slow_cold and fast_hot with the fault, within −8 dB (fault run of the clean-clone sign-off of 360176b).
 The pad stub and the 25 Ω line hold the match against the 25 fF that the oversized landing adds on b1, while the same capacitance still takes voltage from Q1's junction: the loss from the pad to the junction read 2.12 dB at slow_cold in the same run.
 The fault is now aimed at the pad_loss row, which holds that loss under 2 dB at every corner; no row or limit was changed.
+
+Carrier seen 2.35% above its stated frequency
+---------------------------------------------
+
+Every transient RF bench stepped at a twelfth of the carrier's cycle, and the trapezoidal rule at a fixed step h makes a linear network respond at tan(πfh)/(πh) in place of f: 1.0235 times the carrier at 12 points a cycle.
+Flatness was therefore taken near 73.7, 78.8 and 83.9 GHz, and the model row's 0.176, 0.005 and 0.292 dB was mostly this shift, because the model's network comes from an AC run (review of the signed-off detector, finding U1: the level bench at fast_hot read −10.41 dBm for −10 dBm at 12 points a cycle and −10.62 dBm at 24).
+The fix is free in CPU: benches/harness.sp gives the step of N points a cycle, cycle_step(f, N) = tan(π/N)/(πf), and drives the carrier at prewarp(f, h) = atan(πfh)/(πh), which the network sees at f; flat, whose one step serves three carriers, prewarps each by its own points a cycle.
+Each RF bench prints the carrier that the network sees (freq_hz) beside the one driven (drive_hz); at 12 points the 77 GHz carrier is driven at 75.233 GHz.
+The law was refitted on the prewarped level bench, and what the step still leaves is measured against the converged reference of `make reference` (the datasheet, section "Simulation uncertainty").
+
+Level runs at the slow hot corner past their time-out
+-----------------------------------------------------
+
+With ngspice's default sparse solver, no level run at slow_hot (ss MOS, hbt and cap wcs, res bcs, 1.08 V, 125 °C) finished within signoff sim's 30 minutes: a timepoint cost 8.0 ms there against 1.8 ms at typical, and the difference was all in factoring the matrix.
+KLU factors the same matrix several times faster, so every transient bench now sets `.option klu` (ngspice's KLU breaks only .noise, which no bench runs).
+A 20 ns cut of the level bench (zero_dwell 5 ns, dwell 15 ns, −10 dBm) took 80.6 s, 4.36 ms a timepoint of which 21.8 s were factoring, with the default solver and the unwarped carrier, and 42.2 s, 2.34 ms a timepoint with 3.3 s of factoring, with KLU and the prewarped carrier, at slow_hot; at typical it took 46.9 and 45.2 s (`signoff sim` of a probe configuration outside the repository that held the earlier deck as a second bench, `--corner typical,slow_hot --samples 0 --at zero_dwell=5n --at dwell=15n`, on the extracted core of 7a7464b).
+The two decks differ in their carriers too, so their readings were not compared there; the readings of KLU and the default solver on the same deck agreed to four or five digits in the run that chose KLU (level at −20 dBm at typical, slow_hot and fast_hot).
+
+make sim stopped on a fresh clone
+---------------------------------
+
+On a fresh clone, `make sim`, the README's first command, stopped with signoff sim's "there is no file build/extracted/core_merged.spice" and then blamed a missing run.sp: only `make test` drew the core first (review of the signed-off detector, finding U5).
+tools/runs.py went on after a failed signoff sim, and read run folders that the failed run had emptied, so a failed rerun also lost the last good one; `PIN=-1e1` reached argparse as a word of its own and was taken for an option, and a wrong PDK_ROOT was never named.
+The joined netlist is now a file target of the Makefile, built from layout/core.py, tools/merge_fingers.py, the design and the sizes, and every simulation target depends on it; a run is written to a folder ending in .partial that replaces the last good one only when signoff sim ends with status 0, and otherwise the tool stops with signoff's own message; arguments reach the tools as --pin='...'; the tools and the layout script name PDK_ROOT when the kit is not under it.
+tests/test_make.py checks on a copy of the tree without build/ that make's dry run draws the core before `make sim` simulates, and tests/test_tools.py the kept run, the message and the kit's name.
+
+Reference runs at 48 points past their time-out
+-----------------------------------------------
+
+The first runs of the level bench at 48 points a cycle (`signoff sim signoff/sigil_watch.toml level --corner typical,slow_cold,fast_hot,slow_hot --samples 0 -j 4 --at points=48 --at pin=-10 --at freq=7.7e+10`, four at once beside four runs of `make law`) were stopped by signoff sim after 30 minutes at every corner: 48 points a cycle over the bench's 290 ns are 1.07 million timepoints, over 1.7 ms each on the loaded machine.
+The level bench now allows 90 minutes, which only the make targets use; the sign-off does not run it.

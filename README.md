@@ -98,15 +98,19 @@ The testbenches feed it from a PMOS mirror on vdd with a 10 MΩ source resistanc
 Two commands set up the work and run it:
 
     make sim          # one detector transient at typical: zero RF, then -10 dBm at 77 GHz
-    make test         # the measurement package's tests, after make layout if the core is not yet drawn
+    make test         # the measurement package's tests
 
-`make sim CORNER=slow TEMP=125 PIN=-20` picks another corner, temperature and level, and FREQ and VDD are set the same way.
-CORNER is typical, slow (slow_cold) or fast (fast_hot), and every target runs its benches through `signoff sim` at the locked corners.
+On a fresh clone the first `make sim` or `make test` builds the venv, then draws the core, extracts it and joins its fingers (build/extracted/core_merged.spice), which takes under a minute, before it simulates; a level run then takes 7 to 10 minutes.
+Every simulation target draws the core again when layout/core.py, the design or design/sizes.spice is newer than that netlist.
+`make sim CORNER=slow_cold TEMP=125 PIN=-20` picks another corner, temperature and level, and FREQ and VDD are set the same way.
+CORNER is one of the locked corners, typical, slow_cold, fast_hot or slow_hot (fast stands for fast_hot), and every target runs its benches through `signoff sim` at the locked corners.
 Each argument is checked before anything runs, and a run at other settings gets its own folder under build/sim.
-`make sim` prints the settings simulated, the reading against the applied level, the output at zero RF and at the level, and the drift over the last fifth of the dwell.
-`make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make layout` draws the core into build/gds/core.gds and writes its extracted netlists under build/extracted, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast` runs the match, and `make budget` prints the input-referred error budget.
+A run is written to a folder ending in .partial, which replaces the last good run only when `signoff sim` ends with status 0; otherwise the tool stops with signoff's own message and the last good run stays.
+A missing kit is named by the folder that PDK_ROOT gives.
+`make sim` prints the settings simulated, the carrier that the network sees and the one driven, the reading against the applied level, the output at zero RF and at the level, and the drift over the last fifth of the dwell.
+`make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make layout` draws the core into build/gds/core.gds and writes its extracted netlists under build/extracted, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast_hot` runs the match, and `make budget` prints the input-referred error budget.
 `make crossings` runs the short benches and the model bench outside CI at four corners of benches/crossings.toml that skew the passives against the transistors, and doc/crossings.rst gives their figures.
-`make osdi` compiles the Verilog-A model model/sigil_watch.va with OpenVAF into build/model/sigil_watch.osdi, and `make model CORNER=slow` runs the model bench at one corner and copies its power sweep (−25 to +10 dBm in 1 dB steps), frequency sweep (72 to 82 GHz in 1 GHz steps) and fitted parameters to build/model/slow_cold.
+`make osdi` compiles the Verilog-A model model/sigil_watch.va with OpenVAF into build/model/sigil_watch.osdi, and `make model CORNER=slow_cold` runs the model bench at one corner and copies its power sweep (−25 to +10 dBm in 1 dB steps), frequency sweep (72 to 82 GHz in 1 GHz steps) and fitted parameters to build/model/slow_cold.
 `make datasheet` writes doc/datasheet.rst and its plots under doc/plots from the last sign-off run in build/signoff and the core's GDS; SIGNOFF_DIR and GDS name another run, and `DATASHEET_OPTIONS=--no-model` leaves the model out of a run that has none.
 `.ci/run` is the whole check.
 
