@@ -367,7 +367,7 @@ Level runs at the slow hot corner past their time-out
 With ngspice's default sparse solver, no level run at slow_hot (ss MOS, hbt and cap wcs, res bcs, 1.08 V, 125 °C) finished within signoff sim's 30 minutes: a timepoint cost 8.0 ms there against 1.8 ms at typical, and the difference was all in factoring the matrix.
 KLU factors the same matrix several times faster, so every transient bench now sets `.option klu` (ngspice's KLU breaks only .noise, which no bench runs).
 A 20 ns cut of the level bench (zero_dwell 5 ns, dwell 15 ns, −10 dBm) took 80.6 s, 4.36 ms a timepoint of which 21.8 s were factoring, with the default solver and the unwarped carrier, and 42.2 s, 2.34 ms a timepoint with 3.3 s of factoring, with KLU and the prewarped carrier, at slow_hot; at typical it took 46.9 and 45.2 s (`signoff sim` of a probe configuration outside the repository that held the earlier deck as a second bench, `--corner typical,slow_hot --samples 0 --at zero_dwell=5n --at dwell=15n`, on the extracted core of 7a7464b).
-The two decks differ in their carriers too, so their readings were not compared there; the readings of KLU and the default solver on the same deck agreed to four or five digits in the run that chose KLU (level at −20 dBm at typical, slow_hot and fast_hot).
+The two decks differ in their carriers too, so their readings were not compared there; the 20 ns level runs at −20 dBm at typical, slow_hot and fast_hot that chose KLU were recorded with the same figures to four or five digits on both solvers, and that comparison was not repeated with the prewarped deck.
 
 make sim stopped on a fresh clone
 ---------------------------------
