@@ -4,14 +4,17 @@
 
 .param vdd=1.2
 .param freq=77e9
-.param points=12
+* 8 points a carrier cycle, prewarped, read within 0.07 dB of 12 at typical and fast_hot and closer to the 48-point
+* reference at slow_cold and slow_hot, for two thirds of the timepoints (datasheet, "Simulation uncertainty")
+.param points=8
 * The zero-RF level starts from the operating point, so it needs only its window.
-* A level reads within 0.1 dB of its 160 ns value after 80 ns, at the slowest corner.
+* 80 ns a level read within 0.07 dB of 160 ns at slow_cold on an earlier circuit (Design failures, "Detect over its CPU
+* budget"); the datasheet's comparison with the converged reference states what the dwell leaves now.
 .param zero_dwell=20n
 .param dwell=80n
 .param edge=1n
 
-* trapezoidal steps of a twelfth of the carrier's cycle, the carrier prewarped for them
+* trapezoidal steps of an eighth of the carrier's cycle, the carrier prewarped for them
 * Gear damps the carrier at the junction and the default reltol moves the rectified level by tens of percent, so both are set here over the sign-off defaults.
 .option reltol=2e-4 trtol=50 method=trap klu
 .param step={cycle_step(freq,points)}

@@ -7,10 +7,11 @@
 .param first=100n
 .param dwell=50n
 .param edge=1n
-.param points=12
+* 8 points a cycle of the fastest carrier read within 0.07 dB of 12 at every corner, for two thirds of the timepoints
+.param points=8
 .param amplitude={sqrt(0.4*pwr(10, -10/10))}
 
-* trapezoidal steps of a twelfth of the fastest carrier's cycle
+* trapezoidal steps of an eighth of the fastest carrier's cycle
 * One step serves the three carriers, so each is prewarped by its own points a cycle.
 .option reltol=2e-4 trtol=50 method=trap klu
 .param step={cycle_step(82e9,points)}

@@ -12,7 +12,7 @@
 * no blank inside this expression, or signoff sim takes the deck for one that never uses pin
 .param amplitude={sqrt(0.4*pwr(10,pin/10))}
 
-* trapezoidal steps of a twelfth of the carrier's cycle, the carrier prewarped for them, as in detect
+* trapezoidal steps of a twelfth of the carrier's cycle, the carrier prewarped for them
 .option reltol=2e-4 trtol=50 method=trap klu
 .param step={cycle_step(freq,points)}
 .param drive_freq={prewarp(freq,step)}

@@ -13,7 +13,7 @@
 .func finish(level) {zero_dwell + level*dwell}
 .param drive1=20m drive2=50m drive3=100m drive4=200m drive5=400m drive6=800m
 
-* the carrier prewarped for steps of a twelfth of its cycle, as in detect
+* the carrier prewarped for steps of a twelfth of its cycle
 .option reltol=2e-4 trtol=50 method=trap klu
 .param step={cycle_step(freq,points)}
 .param drive_freq={prewarp(freq,step)}

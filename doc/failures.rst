@@ -382,3 +382,12 @@ Reference runs at 48 points past their time-out
 
 The first runs of the level bench at 48 points a cycle (`signoff sim signoff/sigil_watch.toml level --corner typical,slow_cold,fast_hot,slow_hot --samples 0 -j 4 --at points=48 --at pin=-10 --at freq=7.7e+10`, four at once beside four runs of `make law`) were stopped by signoff sim after 30 minutes at every corner: 48 points a cycle over the bench's 290 ns are 1.07 million timepoints, over 1.7 ms each on the loaded machine.
 The level bench now allows 90 minutes, which only the make targets use; the sign-off does not run it.
+
+Benches far from the 48-point reference
+---------------------------------------
+
+The prewarp puts each carrier where the network sees it, but at −10 dBm and 77 GHz the level bench read 51.37, 51.38 and 52.61 mV at typical at 12, 24 and 48 points a cycle (`signoff sim signoff/sigil_watch.toml level --corner typical,slow_cold,fast_hot,slow_hot --samples 0 --at points=24` and `--at points=48`, `--at pin=-10 --at freq=7.7e+10`, on the extracted core of 7ce3881; the 12-point run is `make law`'s): 12 and 24 points agree within 0.01 dB and 48 points read 0.14 dB higher.
+At the other corners the 24-point runs read −0.38 (slow_cold), −0.39 (fast_hot) and −1.55 dB (slow_hot) against the law and the 48-point runs −0.17, −0.18 and −1.32 dB.
+The step error therefore does not shrink as the square of the step between 12 and 24 points; the rectified level rests on the carrier's harmonics at Q1's junction, and the trapezoidal rule warps each harmonic by its own points a cycle (the second sees 2.155 times the carrier at 12 points and 2.035 at 24, the third 3.73 and 3.15), so a harmonic can cross a resonance of the input network between two step sizes.
+detect and flat, at 12 points and at 8, read 0.03 to 0.47 dB below the 48-point runs at −10 dBm, far from the aim of 0.05 dB.
+Running CI's benches at 48 points would take four times their timepoints, and detect alone would take about 50 minutes a corner, so the benches stay at a few points a cycle and the datasheet states the difference as the simulation's uncertainty; signoff/pending lists the aim as unmet.

@@ -71,7 +71,12 @@ def read(path):
 
 def check(levels, corners):
     """Raise unless every corner holds every point at 12 points a cycle and the convergence point at each count."""
-    found = {(level.corner, level.pin, level.ghz, level.points) for level in levels}
+    keys = [(level.corner, level.pin, level.ghz, level.points) for level in levels]
+    twice = sorted({key for key in keys if keys.count(key) > 1})
+    if twice:
+        raise MeasurementError("the reference has more than one run at " + "; ".join(
+            f"{corner} {pin:g} dBm {ghz:g} GHz {points} points" for corner, pin, ghz, points in twice))
+    found = set(keys)
     wanted = {(corner, pin, ghz, POINTS_A_CYCLE[0]) for corner in corners for pin, ghz in POINTS}
     wanted |= {(corner, *CONVERGENCE_POINT, points) for corner in corners for points in POINTS_A_CYCLE}
     missing = sorted(wanted - found)

@@ -39,6 +39,11 @@ def test_a_missing_run_is_named():
         reference.check([level for level in levels() if (level.corner, level.points) != ("slow_hot", 48)], CORNERS)
 
 
+def test_a_point_run_twice_is_named():
+    with pytest.raises(MeasurementError, match="more than one run at typical 5 dBm 77 GHz 12 points"):
+        reference.check(levels() + [reference.Level("typical", 5.0, 77.0, 12, 0.4, 0.0)], CORNERS)
+
+
 def test_the_bound_adds_the_step_error_where_the_reference_has_12_points():
     readings = {("detect", "slow_hot", -10.0, 77.0): -10.05, ("detect", "slow_hot", -20.0, 77.0): -20.05}
     compared = {item.pin: item for item in reference.compare(levels(0.02), LAW, CORNERS, {

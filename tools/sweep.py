@@ -120,9 +120,10 @@ def reference_runs(cores, out):
     """The reference's level runs at every locked corner: 12 points a cycle at every point, 24 and 48 at one."""
     names = list(runs.corners())
     pin, ghz = reference.CONVERGENCE_POINT
+    # at +5 dBm the level still drifts 0.14% over the last fifth of the bench's 250 ns at typical, so it dwells 500 ns
     sets = {
-        "points12": [("points", [12]), ("pin", sorted({pin for pin, ghz in reference.POINTS if ghz == 77})),
-                     ("freq", [77e9])],
+        "points12": [("points", [12]), ("pin", [-20, -10]), ("freq", [77e9])],
+        "top12": [("points", [12]), ("pin", [5]), ("freq", [77e9]), ("dwell", [500e-9])],
         "edges12": [("points", [12]), ("pin", [pin]),
                     ("freq", sorted(1e9 * ghz for pin, ghz in reference.POINTS if ghz != 77))],
         "points24": [("points", [24]), ("pin", [pin]), ("freq", [1e9 * ghz])],
@@ -133,9 +134,12 @@ def reference_runs(cores, out):
     return read_reference_runs(out, names)
 
 
+REFERENCE_SETS = ("points12", "top12", "edges12", "points24", "points48")
+
+
 def read_reference_runs(out, names):
     levels = []
-    for name in ("points12", "edges12", "points24", "points48"):
+    for name in REFERENCE_SETS:
         for run in runs.runs(out / name, "level"):
             found = level_figures(run)
             levels.append(reference.Level(corner_of(run, names), run.value("pin"), run.value("freq") / 1e9,
