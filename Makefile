@@ -66,7 +66,7 @@ model: venv osdi $(MERGED)
 law: venv $(MERGED)
 	$(PY) tools/sweep.py law --jobs '$(JOBS)'
 
-# the converged reference at every locked corner, outside CI: about an hour on 8 cores
+# the converged reference at every locked corner, outside CI: over an hour and a half with JOBS=8
 reference: venv $(MERGED)
 	$(PY) tools/sweep.py reference --jobs '$(JOBS)'
 
