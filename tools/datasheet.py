@@ -642,11 +642,11 @@ def uncertainty_lines(compared, detector, commit):
     pin, ghz = reference.CONVERGENCE_POINT
     lines = heading("Simulation uncertainty", "-")
     lines += [
-        "The transient benches integrate the carrier at 12 points a cycle, prewarped so that the network sees the "
-        "stated frequency, with fixed dwells.",
-        f"``make reference`` runs the level bench, which dwells 250 ns on one level, at each corner at 12 points a "
-        f"cycle at every point below, and at 24 and {most} points at {pin:g} dBm and {ghz:g} GHz alone, because "
-        f"{most} points at every point would take about half an hour a run (doc/reference.csv).",
+        "detect and flat integrate the carrier at the points a cycle that their decks set, and the level bench, on "
+        "which the law is fitted, at 12; each carrier is prewarped so that the network sees the stated frequency.",
+        f"``make reference`` runs the level bench at each corner at 12 points a cycle at every point below (250 ns on "
+        f"the level, and 500 ns at +5 dBm), and at 24 and {most} points at {pin:g} dBm and {ghz:g} GHz alone, because "
+        f"{most} points at every point would take over half an hour a run (doc/reference.csv).",
         f"A point's reference is its run with the most points a cycle; where that is the 12-point run, the bound adds "
         f"the step error of 12 points at {pin:g} dBm at the same corner, which takes that step error to stand for the "
         "other levels and carriers (it was not run at them).",
@@ -669,8 +669,10 @@ def uncertainty_lines(compared, detector, commit):
               "read through the same law.", ""]
     unsettled = [level for level in levels if not level.settled]
     if unsettled:
-        lines += ["These reference runs had not settled within their dwell: " + "; ".join(
-            f"{level.corner} {level.pin:g} dBm {level.ghz:g} GHz {level.points} points" for level in unsettled) + ".", ""]
+        lines += [f"These reference runs drift by more than {100 * reference.DRIFT_SHARE:g}% of their output over the "
+                  "last fifth of their dwell, so they are not settled to the reference's own bar: " + "; ".join(
+            f"{level.corner} {level.pin:g} dBm {level.ghz:g} GHz {level.points} points, "
+            f"{100 * level.drift / level.output:+.3f}%" for level in unsettled) + ".", ""]
     return lines
 
 
