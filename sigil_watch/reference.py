@@ -16,6 +16,11 @@ from . import MeasurementError
 POINTS = [(-20.0, 77.0), (-10.0, 77.0), (5.0, 77.0), (-10.0, 72.0), (-10.0, 82.0)]
 CONVERGENCE_POINT = (-10.0, 77.0)
 POINTS_A_CYCLE = (12, 24, 48)
+# a run at twice the most points, at CONVERGENCE_POINT and typical alone, checks whether the reference has converged
+CHECK_POINTS = 96
+CHECK_CORNER = "typical"
+# the aim of a bench's distance from the reference, and of the reference's own step error, in dB
+AIM_DB = 0.05
 # a reference run drifts by less than this share of its output over the last fifth of its dwell
 DRIFT_SHARE = 1e-3
 COLUMNS = ["corner", "pin_dbm", "freq_ghz", "points", "output_v", "drift_v"]
@@ -131,3 +136,14 @@ def compare(levels, law, corners, readings):
         step = 0.0 if points == POINTS_A_CYCLE[-1] else steps[corner][points]
         compared.append(Comparison(bench, corner, pin, ghz, reading, found[(corner, pin, ghz, points)], points, step))
     return compared
+
+
+def convergence_check(levels, law):
+    """(deviation at CHECK_POINTS less that at the most points, the check run) at CONVERGENCE_POINT, or None."""
+    runs = [level for level in levels if level.points == CHECK_POINTS and level.corner == CHECK_CORNER
+            and (level.pin, level.ghz) == CONVERGENCE_POINT]
+    if not runs:
+        return None
+    found = deviations(levels, law)
+    key = (CHECK_CORNER, *CONVERGENCE_POINT)
+    return found[(*key, CHECK_POINTS)] - found[(*key, POINTS_A_CYCLE[-1])], runs[0]

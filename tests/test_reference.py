@@ -59,3 +59,14 @@ def test_the_bound_adds_the_step_error_where_the_reference_has_12_points():
 def test_a_drifting_run_is_not_settled():
     assert reference.Level("typical", -10, 77, 48, 0.1, 0.9e-4).settled
     assert not reference.Level("typical", -10, 77, 48, 0.1, 1.1e-4).settled
+
+
+def test_the_convergence_check_reads_the_check_run_against_the_most_points():
+    assert reference.convergence_check(levels(), LAW) is None
+    pin, ghz = reference.CONVERGENCE_POINT
+    check = reference.Level("typical", pin, ghz, reference.CHECK_POINTS, float(LAW.volts(pin + 0.5)), 0.0)
+    shift, run = reference.convergence_check(levels() + [check], LAW)
+    assert shift == pytest.approx(0.5, abs=1e-6) and run == check
+    # the check run is not the reference itself
+    compared = reference.compare(levels() + [check], LAW, CORNERS, {("detect", "typical", pin, ghz): 0.0})
+    assert compared[0].points == 48

@@ -634,7 +634,7 @@ def corner_text(corner):
     return parts
 
 
-def uncertainty_lines(compared, detector, commit):
+def uncertainty_lines(compared, detector, commit, fitted):
     comparisons, steps, levels = compared
     names = list(steps)
     largest = max(comparisons, key=lambda item: item.bound)
@@ -647,13 +647,28 @@ def uncertainty_lines(compared, detector, commit):
         f"``make reference`` runs the level bench at each corner at 12 points a cycle at every point below (250 ns on "
         f"the level, and 500 ns at +5 dBm), and at 24 and {most} points at {pin:g} dBm and {ghz:g} GHz alone, because "
         f"{most} points at every point would take over half an hour a run (doc/reference.csv).",
-        f"A point's reference is its run with the most points a cycle; where that is the 12-point run, the bound adds "
-        f"the step error of 12 points at {pin:g} dBm at the same corner, which takes that step error to stand for the "
+        f"A point's reference is its run with the most points a cycle up to {most}; where that is the 12-point run, "
+        f"the bound adds the step error of 12 points at {pin:g} dBm at the same corner, which takes that step error to stand for the "
         "other levels and carriers (it was not run at them).",
         f"The largest bound is {largest.bound:.3f} dB ({largest.bench} at {largest.corner}, {largest.pin:g} dBm, "
-        f"{largest.ghz:g} GHz), and it is the simulation's uncertainty of every transient RF figure in this datasheet.",
+        f"{largest.ghz:g} GHz): the benches' distance from the {most}-point runs, which this datasheet gives as the "
+        "simulation uncertainty of every transient RF figure only so far as those runs have converged.",
         "",
     ]
+    check = reference.convergence_check(levels, fitted)
+    if check:
+        shift, run = check
+        lines += [
+            f"A run at {reference.CHECK_POINTS} points a cycle at {reference.CHECK_CORNER}, {pin:g} dBm and {ghz:g} GHz "
+            f"reads {shift:+.3f} dB against the {most}-point one and drifts {100 * run.drift / run.output:+.3f}% of its "
+            "output over the last fifth of its dwell.",
+            (f"The {most}-point runs are therefore not converged to the aim of {reference.AIM_DB:g} dB, and the bound "
+             "above is the benches' distance from them, not a bound on the step error, which these runs leave open."
+             if abs(shift) > reference.AIM_DB or not run.settled else
+             f"The {most}-point runs agree with it within the aim of {reference.AIM_DB:g} dB."),
+            ""]
+    else:
+        lines += [f"No run at more than {most} points a cycle checks the reference's convergence.", ""]
     lines += list_table(["corner", *(f"{points} points" for points in reference.POINTS_A_CYCLE[:-1])],
                         [[literal(corner), *(f"{steps[corner][points]:+.4f} dB" for points in
                                              reference.POINTS_A_CYCLE[:-1])] for corner in names])
@@ -766,7 +781,7 @@ def write_document(runs, detector_rows, corners, fitted, model, plots, commit, n
         lines += [f"``{run.command}``:", ""]
         lines += list_table(["row", "unit", *names], table)
 
-    lines += uncertainty_lines(compared, detector, commit)
+    lines += uncertainty_lines(compared, detector, commit, fitted)
 
     # model parameters
     lines += heading("Model parameters", "-")
