@@ -66,7 +66,7 @@ model: venv osdi $(MERGED)
 law: venv $(MERGED)
 	$(PY) tools/sweep.py law --jobs '$(JOBS)'
 
-# the converged reference at every locked corner, outside CI: over an hour and a half with JOBS=8
+# the reference at every locked corner and its 96-point check at typical, outside CI: over two and a half hours with JOBS=8
 reference: venv $(MERGED)
 	$(PY) tools/sweep.py reference --jobs '$(JOBS)'
 

@@ -9,7 +9,7 @@
 .param points=8
 * The zero-RF level starts from the operating point, so it needs only its window.
 * 80 ns a level read within 0.07 dB of 160 ns at slow_cold on an earlier circuit (Design failures, "Detect over its CPU
-* budget"); the datasheet's comparison with the converged reference states what the dwell leaves now.
+* budget"); the datasheet's comparison with the 48-point reference states what the dwell leaves now.
 .param zero_dwell=20n
 .param dwell=80n
 .param edge=1n

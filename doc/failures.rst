@@ -243,6 +243,12 @@ At 2.5 to 2.9 ms a timepoint that is 19 to 22 min a corner, and the plan's 10 mi
 With the pad stub and the 25 Ω feed line, detect took 842, 995 and 1122 s of transient at typical, slow_cold and fast_hot, 1.8 to 2.4 ms a timepoint (clean-clone sign-off of e4f84e5), and 749, 865 and 990 s, 1.6 to 2.1 ms a timepoint, in the next one (adf65f9), which is still over 10 min at every corner.
 The bench is unchanged, and signoff/pending keeps the budget open.
 
+After the prewarp, each cut was judged again at all four corners against the 48-point reference runs of `make reference`, with the largest distance of the uncut benches from them, 0.512 dB, as the bar (`signoff sim signoff/sigil_watch.toml detect --corner typical,slow_cold,fast_hot,slow_hot --samples 0 --at points=12,8`, on the extracted core of 7ce3881).
+At 8 points a cycle detect stayed within it at every corner (0.512 dB at worst, slow_cold at +5 dBm), so detect now steps at 8 points, with 292 041 timepoints in place of 451 441.
+With KLU and the 8-point step, detect took 697, 819, 711 and 655 s of transient at typical, slow_cold, fast_hot and slow_hot, 2.24 to 2.80 ms a timepoint (clean-clone sign-off of ca46479, no other work on the machine), still over 10 min at every corner; the plan's 10 min would need 2.05 ms a timepoint at every corner.
+The levels still drift at the end of their 80 ns: 2.82 mV at fast_hot and 3.30 mV at slow_hot at +5 dBm over the last fifth, 0.050 and 0.067 dB input-referred, and 0.085 dB at slow_hot at −20 dBm (same run), where the reference's 12-point level run, 250 ns on the level, reads 0.125 dB higher than detect at 8 points; the two differ in step and dwell, and which of them makes the difference was not run.
+No cut of the dwell was tried again, because of that drift, and the reference is not converged (section "Benches far from the 48-point reference"), so a finer judgement of a cut is not yet possible.
+
 Flat over its CPU budget
 ------------------------
 
@@ -305,7 +311,11 @@ With the pad stub and the 25 Ω feed line, flat took 371, 412 and 432 s of trans
 The next clean-clone sign-off (adf65f9), with the same netlist and bench, took 325, 354 and 362 s at 1.65 to 1.84 ms, so flat met 6 min at typical and slow_cold and missed it by 2 s at fast_hot.
 A timepoint's cost moved by 11 to 19% between the two runs, so flat meets or misses its budget by run, and a margin of that size would need a cut that none of the three above gives without moving a reading.
 Joining the 64 unit HBTs and their unit sinks into two devices with a multiplier would cut the device load, but was not tried, because the offset rows draw each unit's mismatch on its own instance.
-The bench is unchanged, and signoff/pending keeps the budget open.
+The bench was left unchanged then.
+
+After the prewarp, flat at 8 points a cycle of its fastest carrier stayed within 0.433 dB of the 48-point reference at every corner, inside the 0.512 dB bar, and steps there now, with 124 405 timepoints in place of 196 820; the dwell cut (70 ns, then 30 ns a carrier) reached 0.703 dB at fast_hot and was not taken (`signoff sim signoff/sigil_watch.toml flat --corner typical,slow_cold,fast_hot,slow_hot --samples 0 --at points=12,8` and `--at first=70n --at dwell=30n`, extracted core of 7ce3881).
+flat then took 271, 328, 263 and 277 s of transient at typical, slow_cold, fast_hot and slow_hot, 2.11 to 2.64 ms a timepoint, within 6 min at every corner (clean-clone sign-off of ca46479, no other work on the machine), and the row left signoff/pending.
+With other simulations sharing the machine, the clean-clone run of bf9fa2c took 440 to 481 s, so flat still misses its budget on a loaded machine.
 
 Stretch rows for S11 and conformance missed
 -------------------------------------------
@@ -359,7 +369,7 @@ Every transient RF bench stepped at a twelfth of the carrier's cycle, and the tr
 Flatness was therefore taken near 73.7, 78.8 and 83.9 GHz, and the model row's 0.176, 0.005 and 0.292 dB was mostly this shift, because the model's network comes from an AC run (review of the signed-off detector, finding U1: the level bench at fast_hot read −10.41 dBm for −10 dBm at 12 points a cycle and −10.62 dBm at 24).
 The fix is free in CPU: benches/harness.sp gives the step of N points a cycle, cycle_step(f, N) = tan(π/N)/(πf), and drives the carrier at prewarp(f, h) = atan(πfh)/(πh), which the network sees at f; flat, whose one step serves three carriers, prewarps each by its own points a cycle.
 Each RF bench prints the carrier that the network sees (freq_hz) beside the one driven (drive_hz); at 12 points the 77 GHz carrier is driven at 75.233 GHz.
-The law was refitted on the prewarped level bench, and what the step still leaves is measured against the converged reference of `make reference` (the datasheet, section "Simulation uncertainty").
+The law was refitted on the prewarped level bench, and what the step still leaves is measured against the reference runs of `make reference`, which are not converged yet (the datasheet, section "Simulation uncertainty").
 
 Level runs at the slow hot corner past their time-out
 -----------------------------------------------------
@@ -391,3 +401,17 @@ At the other corners the 24-point runs read −0.38 (slow_cold), −0.39 (fast_h
 The step error therefore does not shrink as the square of the step between 12 and 24 points; the rectified level rests on the carrier's harmonics at Q1's junction, and the trapezoidal rule warps each harmonic by its own points a cycle (the second sees 2.155 times the carrier at 12 points and 2.035 at 24, the third 3.73 and 3.15), so a harmonic can cross a resonance of the input network between two step sizes.
 detect and flat, at 12 points and at 8, read 0.03 to 0.47 dB below the 48-point runs at −10 dBm, far from the aim of 0.05 dB.
 Running CI's benches at 48 points would take four times their timepoints, and detect alone would take about 50 minutes a corner, so the benches stay at a few points a cycle and the datasheet states the difference as the simulation's uncertainty; signoff/pending lists the aim as unmet.
+
+A run at 96 points a cycle at typical, −10 dBm and 77 GHz (`make reference`'s last run, `signoff sim signoff/sigil_watch.toml level --corner typical --samples 0 --at points=96 --at pin=-10 --at freq=7.7e+10`, on the extracted core of bf9fa2c, whose circuit and level bench are those of 7ce3881) read 57.91 mV, 0.574 dB above the 48-point run, and still drifted −0.509% of its output over the last fifth of its dwell; it took 3729 s over 2.14 million timepoints.
+The reading therefore rises with the points a cycle past 24 instead of settling, and the 48-point runs are not converged either: the bound that the datasheet states is the benches' distance from the 48-point runs, not the step error, which these runs leave open.
+The +5 dBm reference at typical, at 12 points a cycle, also drifts −0.139% of its output over the last fifth of a 500 ns dwell, above the reference's 0.1% bar.
+Where the step error comes from, and whether a step finer than 96 points a cycle settles it, was not run; signoff/pending keeps the aim open.
+
+Conformance missed at the slow hot corner
+-----------------------------------------
+
+At slow_hot (ss MOS, hbt and cap wcs, res bcs, 1.08 V, 125 °C), the corner that the lock gained, detect read −2.075 dB at −20 dBm and −1.17 dB at +5 dBm against the law, so conformance read 2.075 dB against its 2 dB and the stretch row from −15 dBm 1.975 dB against its 1 dB (.ci/run on a clean clone of bf9fa2c, extracted core, 8 points a cycle; the same bench at 12 points read −2.147 dB at −20 dBm on the extracted core of 7ce3881).
+Every other row is met there.
+At small signals the rectifier follows V0 = VRF²/(4·VT), so from 27 to 125 °C the reading at −20 dBm falls by about 1.2 dB input-referred from VT alone, while at +5 dBm, on the law's nearly linear part, the heat moves it less.
+fast_hot pairs the heat with rsil's high sheet, which raises the voltage at Q1's junction and hides the loss; slow_hot pairs it with the low sheet, so nothing makes up for it.
+No fix is in yet: the law stays fitted at typical, no row is eased, and conformance at slow_hot stands in signoff/pending with its figure until the detector's responsivity is held over temperature.

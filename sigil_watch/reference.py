@@ -1,4 +1,4 @@
-"""The converged reference: level runs at more points a carrier cycle, and how far the CI benches read from them.
+"""The reference: level runs at more points a carrier cycle, and how far the CI benches read from them.
 
 At each locked corner the level bench runs at 12 points a cycle, prewarped, at every point of POINTS, and at 24 and 48
 points at CONVERGENCE_POINT alone, where 48 points at every point cost too much (about half an hour a run). A point's

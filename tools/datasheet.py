@@ -404,7 +404,7 @@ def flat_results(signoff, corners):
 
 
 def reference_results(root, corners, detect, readings, fitted):
-    """Comparisons of the detect and flat readings with the converged reference of make reference."""
+    """Comparisons of the detect and flat readings with the reference runs of make reference."""
     path = root / "doc" / "reference.csv"
     if not path.is_file():
         raise DatasheetError(f"{path}: no reference; make reference writes it")

@@ -27,47 +27,48 @@ doc/layout.rst describes the floorplan, the matching and the inductance estimate
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of adf65f9, whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
-The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C) and fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C).
-The resistor skew is paired against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot.
+The figures below come from `.ci/run` on a clean clone of ca46479 (32 min), whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
+The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C), fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C) and slow_hot (ss MOS, hbt and cap wcs, res bcs, 1.08 V, 125 °C).
+slow_cold and fast_hot pair the resistor skew against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot; slow_hot pairs the heat with the low sheet, so nothing there makes up for the square law's 1/VT.
 Every figure is the extracted core's, except those of the model and model_lag rows, which come from the Verilog-A model and its command bench (the rectifier and its bias simulated from their schematic, the rest of the detector with the extracted core).
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same rows from the same run with their sources.
+Every RF transient drives its carrier prewarped for its step, so the network sees the stated frequency; detect and flat step at 8 points a carrier cycle and the level bench, on which the law is fitted, at 12.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same rows from the same run with their sources, and states the benches' distance from the 48-point reference runs of `make reference`: 0.512 dB at worst (detect at slow_cold, +5 dBm); a 96-point run reads 0.574 dB above the 48-point one at typical, so that reference is not converged and the simulation's uncertainty is not bounded yet.
 
-| row | limit | typical | slow_cold | fast_hot | state |
-|---|---|---|---|---|---|
-| conformance, −20 to +5 dBm | ≤ 2 dB | 0.092 | 0.912 | 0.700 | met |
-| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.092 | 0.912 | 0.534 | met (stretch) |
-| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 7.792 |  |  | met |
-| function, smallest step of outp − outn | ≥ 2 mV | 7.475 | 7.138 | 6.525 | met |
-| s11, 72 to 82 GHz | ≤ −8 dB | −15.20 | −12.59 | −12.41 | met |
-| s11_stretch | ≤ −12 dB | −15.20 | −12.59 | −12.41 | met (stretch) |
-| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 0.803 | 0.301 | 1.888 | met |
-| offset, 3σ of 30 samples at the emitters | ±4 mV | 2.89 |  |  | met |
-| pm_dm | ≥ 50° | 86.3 | 86.4 | 86.2 | met |
-| pm_cm | ≥ 50° | 77.0 | 76.6 | 77.7 | met |
-| power at 1.2 V | ≤ 240 µW | 200.0 |  |  | met |
-| startup | ≤ 20 µs | 1.06 | 1.02 | 0.97 | met |
-| model, Verilog-A against the transistors at −10 dBm | ≤ 1 dB | 0.176 | 0.005 | 0.292 | met (model) |
-| model_lag, fitted envelope lag | ≤ 50 ns | 22.4 | 20.2 | 25.9 | met (model) |
-| iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.880 | 0.710 | 1.060 | met |
-| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.43 | 1.47 | −0.03 | met |
-| offset_nominal, without mismatch | ±1 mV | 0.0003 | 0.0008 | −0.0008 | met |
-| offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.30 |  |  | met |
-| pm_dm, core alone (sigil_core) | ≥ 50° | 86.2 | 86.3 | 86.2 | met |
+| row | limit | typical | slow_cold | fast_hot | slow_hot | state |
+|---|---|---|---|---|---|---|
+| conformance, −20 to +5 dBm | ≤ 2 dB | 0.132 | 0.989 | 0.891 | **2.075** | missed at slow_hot, open |
+| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.132 | 0.989 | 0.658 | 1.975 | missed at slow_hot (stretch) |
+| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 7.500 |  |  |  | met |
+| function, smallest step of outp − outn | ≥ 2 mV | 7.202 | 7.133 | 6.079 | 4.698 | met |
+| s11, 72 to 82 GHz | ≤ −8 dB | −15.20 | −12.59 | −12.41 | −13.62 | met |
+| s11_stretch | ≤ −12 dB | −15.20 | −12.59 | −12.41 | −13.62 | met (stretch) |
+| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 1.102 | 0.451 | 2.050 | 0.371 | met |
+| offset, 3σ of 30 samples at the emitters | ±4 mV | 2.89 |  |  |  | met |
+| pm_dm | ≥ 50° | 86.3 | 86.4 | 86.2 | 87.3 | met |
+| pm_cm | ≥ 50° | 77.0 | 76.6 | 77.7 | 81.4 | met |
+| power at 1.2 V | ≤ 240 µW | 200.0 |  |  |  | met |
+| startup | ≤ 20 µs | 1.06 | 1.02 | 0.97 | 0.77 | met |
+| model, Verilog-A against the transistors at −10 dBm | ≤ 1 dB | 0.017 | 0.030 | 0.021 | 0.008 | met (model) |
+| model_lag, fitted envelope lag | ≤ 50 ns | 22.4 | 20.2 | 25.9 | 29.5 | met (model) |
+| iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.880 | 0.710 | 1.060 | 0.760 | met |
+| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.43 | 1.47 | −0.03 | 0.88 | met |
+| offset_nominal, without mismatch | ±1 mV | 0.0003 | 0.0008 | −0.0008 | 0.0006 | met |
+| offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.30 |  |  |  | met |
+| pm_dm, core alone (sigil_core) | ≥ 50° | 86.2 | 86.3 | 86.2 | 87.3 | met |
 
 iref_headroom, pad_loss, offset_nominal, offset_100 and model_lag are the project's own rows.
 The last row is the locked row of signoff/sigil_core.toml, which also holds the core's DRC (no errors), LVS (a match) and extraction.
-The runs end SIGNOFF PASS for the core and SIGNOFF PASS for the whole detector, with the four planted faults caught.
-Every binding row has 20% of margin against its limit except power, at 17%, which the input pair's 20 µA buys for the loop gain.
-The project's own offset_100 has 18%, because its 100 samples give a 3σ of 3.30 mV where the offset row's 30 give 2.89 mV.
-The conformance stretch row is met with 0.088 dB to spare at slow_cold, where rsil's 34 Ω lowers the voltage at the junction; the 25 Ω feed line and the shunt stub at the pad hold it, at the cost of flatness, which rose from 0.990 to 1.888 dB at fast_hot ("Design failures", section "Stretch rows for S11 and conformance missed").
-The law was refitted on the extracted core with this input network (`make law`, typical), with a worst fit error of 0.052 dB.
-The model reads 0.176, 0.005 and 0.292 dB above the transistors at −10 dBm and 77 GHz, input-referred, at typical, slow_cold and fast_hot.
+The runs end SIGNOFF PASS for the core and SIGNOFF OPEN for the whole detector: conformance misses its 2 dB at slow_hot alone, by 0.075 dB at −20 dBm, and stands in signoff/pending, which CI prints; the four planted faults are caught in the same run.
+At slow_hot the square law's 1/VT lowers the responsivity at 125 °C and rsil's low sheet lowers the voltage at the junction, so every level reads 1.2 to 2.1 dB low; holding the responsivity over temperature is the next work on the circuit ("Design failures", section "Conformance missed at the slow hot corner").
+Every other binding row has 20% of margin against its limit except power, at 17%, which the input pair's 20 µA buys for the loop gain, and flatness, at 18% (2.050 dB at fast_hot), which the prewarped carriers raised from 1.888 dB; the project's own offset_100 has 17.5%.
+The law was refitted on the prewarped level bench (`make law`, typical), with a worst fit error of 0.028 dB.
+The model differs from the transistors by 0.017, 0.030, 0.021 and 0.008 dB input-referred at −10 dBm and 77 GHz at typical, slow_cold, fast_hot and slow_hot.
 
 The offset is referred to the emitters through the gain measured in each sample, by a second operating point with 0.4 µA into e1.
 The planted faults tests/faults/balance_on_e1.patch, tests/faults/startup_dead_bias.patch, tests/faults/b1_landing_size.patch and tests/faults/c1_decade_low.patch are caught by the offset_nominal, startup, pad_loss and model_lag rows in the same run.
 The first two are circuit slips carried into the layout script, and the third is a layout slip.
-The fourth is a circuit slip in the sizing targets, C1 a decade low, which `make size layout` carries into the drawn core; it moves the envelope lag that the model bench fits from 20.2 to 25.9 ns to 277.9 to 291.7 ns over the three corners (the fault runs of the same sign-off).
+The fourth is a circuit slip in the sizing targets, C1 a decade low, which `make size layout` carries into the drawn core; it moves the envelope lag that the model bench fits from 20.2 to 29.5 ns to 277.9 to 293.0 ns over the four corners (the fault runs of the same sign-off).
+The layout fault fails pad_loss at slow_cold alone, with 2.12 dB against 2 dB.
 
 `make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gives the input-referred error budget:
 
@@ -100,7 +101,7 @@ Two commands set up the work and run it:
     make sim          # one detector transient at typical: zero RF, then -10 dBm at 77 GHz
     make test         # the measurement package's tests
 
-On a fresh clone the first `make sim` or `make test` builds the venv, then draws the core, extracts it and joins its fingers (build/extracted/core_merged.spice), which takes under a minute, before it simulates; a level run then takes 7 to 10 minutes.
+On a fresh clone the first `make sim` or `make test` builds the venv, then draws the core, extracts it and joins its fingers (build/extracted/core_merged.spice), which takes under a minute, before it simulates; a level run then takes 6 to 9 minutes.
 Every simulation target draws the core again when layout/core.py, the design or design/sizes.spice is newer than that netlist.
 `make sim CORNER=slow_cold TEMP=125 PIN=-20` picks another corner, temperature and level, and FREQ and VDD are set the same way.
 CORNER is one of the locked corners, typical, slow_cold, fast_hot or slow_hot (fast stands for fast_hot), and every target runs its benches through `signoff sim` at the locked corners.
@@ -109,7 +110,7 @@ A run is written to a folder ending in .partial, which replaces the last good ru
 A missing kit is named by the folder that PDK_ROOT gives.
 `make sim` prints the settings simulated, the carrier that the network sees and the one driven, the reading against the applied level, the output at zero RF and at the level, and the drift over the last fifth of the dwell.
 `make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make layout` draws the core into build/gds/core.gds and writes its extracted netlists under build/extracted, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast_hot` runs the match, and `make budget` prints the input-referred error budget.
-`make reference JOBS=8` runs the converged reference outside CI, the level bench at each locked corner at 12 points a carrier cycle at −20, −10 and +5 dBm at 77 GHz and at −10 dBm at 72 and 82 GHz, and at 24 and 48 points at −10 dBm and 77 GHz, and writes doc/reference.csv, which the datasheet compares with detect and flat; its 48-point runs take over half an hour each.
+`make reference JOBS=8` runs the reference outside CI, the level bench at each locked corner at 12 points a carrier cycle at −20, −10 and +5 dBm at 77 GHz and at −10 dBm at 72 and 82 GHz, at 24 and 48 points at −10 dBm and 77 GHz, and at 96 points there at typical to check convergence, and writes doc/reference.csv, which the datasheet compares with detect and flat; its 48-point runs take over half an hour each.
 `make crossings` runs the short benches and the model bench outside CI at four corners of benches/crossings.toml that skew the passives against the transistors, and doc/crossings.rst gives their figures.
 `make osdi` compiles the Verilog-A model model/sigil_watch.va with OpenVAF into build/model/sigil_watch.osdi, and `make model CORNER=slow_cold` runs the model bench at one corner and copies its power sweep (−25 to +10 dBm in 1 dB steps), frequency sweep (72 to 82 GHz in 1 GHz steps) and fitted parameters to build/model/slow_cold.
 `make datasheet` writes doc/datasheet.rst and its plots under doc/plots from the last sign-off run in build/signoff and the core's GDS; SIGNOFF_DIR and GDS name another run, and `DATASHEET_OPTIONS=--no-model` leaves the model out of a run that has none.
@@ -129,20 +130,24 @@ A missing kit is named by the folder that PDK_ROOT gives.
 `signoff run signoff/sigil_core.toml` and `signoff run signoff/sigil_watch.toml` are the sign-off, and `make signoff` runs both after `make layout`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
+The same list holds, under keys with no colon, what is not built yet: the Q1 loop's drawn return and its fault, the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, the temperature sweep, supply rejection, headroom, power-down, offset trim and the control logic.
 
 ## Simulation time
 
-The transient benches integrate the 77 GHz carrier at 12 points a cycle on one thread.
+Every transient bench solves with KLU (`.option klu`) on one thread and steps the carrier with the trapezoidal rule at a fixed number of points a cycle, the carrier prewarped for that step: detect and flat at 8 points a cycle, the level bench and the model bench at 12.
 detect dwells 20 ns at zero RF and 80 ns at each level, and flat 100 ns on the first carrier and 50 ns on each later one.
-Against runs of the same circuit at typical with 160 ns a level (detect) and 320 ns plus 160 ns a carrier (flat), the shorter dwells read 0.03 to 0.05 dB low in detect and 0.006 to 0.015 dB low in flat (schematic, a11c22f).
 Magic extracts every MOS finger as a device of its own, which made a timepoint of the whole circuit cost 3.8 ms against 2.0 to 2.2 ms on the schematic.
 `make layout` therefore joins the fingers back into the schematic's devices and drops the shorted dummies (tools/merge_fingers.py), keeping every extracted capacitance, and the whole-detector sign-off simulates that netlist.
-In the clean-clone run of adf65f9, detect took 12.5 to 16.5 min a corner (749 to 990 s of transient, 462 041 timepoints at 1.6 to 2.1 ms) and flat 5.4 to 6.0 min (325 to 362 s, 196 820 timepoints at 1.65 to 1.84 ms).
-The model bench took 4.5 to 5.3 min a corner, the whole-detector rows 17 min (992 s) and its four fault runs 11 min (631 s), on 8 cores, and the whole `.ci/run` took 28 min (1683 s) with the layout, both sign-offs and the tests.
-The clean-clone run of e4f84e5, the same design and benches, took 14.0 to 18.7 min for detect and 6.2 to 7.2 min for flat, so the time of a timepoint moved by 11 to 19% between the two runs.
-Earlier clean-clone runs on the joined-finger netlist, before the input network's retune, gave up to 22.6 min for detect and 9.9 min for flat (3c4f3b0 and c8747dc) at 2.5 to 2.9 ms a timepoint (e48d18a).
-How much of that change comes from the network and how much from the machine was not measured.
-detect is over the plan's 10 min at every corner and flat over its 6 min at fast_hot, by 2 s in the last run, and signoff/pending lists them as out of reach ("Design failures", sections "Detect over its CPU budget" and "Flat over its CPU budget").
+
+In the clean-clone run of ca46479, on 8 cores with no other work on the machine, detect took 10.9 to 13.6 min a corner (655 to 819 s of transient, 292 041 timepoints at 2.24 to 2.80 ms) and flat 4.4 to 5.5 min (263 to 328 s, 124 405 timepoints at 2.11 to 2.64 ms); slow_cold is the slowest corner in both.
+The model bench's ngspice runs took 6.3 to 7.4 min a corner, the whole-detector rows 14 min (823 s) and its four fault runs 16 min (938 s), and the whole `.ci/run` took 32 min (1890 s) with the layout, both sign-offs and the tests.
+The clean-clone run of bf9fa2c, the same design and benches with other simulations sharing the machine, took 13.1 to 15.1 min for detect and 7.3 to 8.0 min for flat, 11 to 20% and 47 to 68% longer, so a timepoint's cost moves that much with the machine's load.
+Before KLU and the 8-point step, in the clean-clone run of adf65f9 at three corners, detect took 749 to 990 s over 462 041 timepoints at 1.6 to 2.1 ms, and flat 325 to 362 s over 196 820 timepoints at 1.65 to 1.84 ms.
+KLU was no slower at typical (a 20 ns level run took 45.2 s against 46.9) and makes slow_hot possible: with the default solver no level run there finished within signoff sim's 30 minutes, at 8.0 ms a timepoint, and KLU took a 20 ns level run at slow_hot from 80.6 to 42.2 s ("Design failures", section "Level runs at the slow hot corner past their time-out").
+The 8-point step takes two thirds of the 12-point timepoints, and detect and flat at 8 points read as close to the 48-point reference of `make reference` as at 12 (0.512 dB at worst against 0.512), at every corner, though that reference is not converged; the datasheet's section "Simulation uncertainty" states that distance.
+flat is within the plan's 6 min at every corner in the run of ca46479, by 32 s at slow_cold; detect is over its 10 min at every corner, and signoff/pending keeps it open ("Design failures", section "Detect over its CPU budget").
+
+`make reference` runs outside CI: a 12-point level run took 6 to 9 minutes there, a 48-point one over half an hour, and its 96-point check at typical took 62 min (3729 s over 2.14 million timepoints).
 
 ## Documents
 
