@@ -36,6 +36,11 @@ class Level:
     drift: float
 
     @property
+    def drift_share(self):
+        """The drift over the last fifth of the dwell as a share of the output."""
+        return self.drift / self.output
+
+    @property
     def settled(self):
         return abs(self.drift) < DRIFT_SHARE * abs(self.output)
 

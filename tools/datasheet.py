@@ -660,7 +660,7 @@ def uncertainty_lines(compared, detector, commit, fitted):
         shift, run = check
         lines += [
             f"A run at {reference.CHECK_POINTS} points a cycle at {reference.CHECK_CORNER}, {pin:g} dBm and {ghz:g} GHz "
-            f"reads {shift:+.3f} dB against the {most}-point one and drifts {100 * run.drift / run.output:+.3f}% of its "
+            f"reads {shift:+.3f} dB against the {most}-point one and drifts {100 * run.drift_share:+.3f}% of its "
             "output over the last fifth of its dwell.",
             (f"The {most}-point runs are therefore not converged to the aim of {reference.AIM_DB:g} dB, and the bound "
              "above is the benches' distance from them, not a bound on the step error, which these runs leave open."
@@ -687,7 +687,7 @@ def uncertainty_lines(compared, detector, commit, fitted):
         lines += [f"These reference runs drift by more than {100 * reference.DRIFT_SHARE:g}% of their output over the "
                   "last fifth of their dwell, so they are not settled to the reference's own bar: " + "; ".join(
             f"{level.corner} {level.pin:g} dBm {level.ghz:g} GHz {level.points} points, "
-            f"{100 * level.drift / level.output:+.3f}%" for level in unsettled) + ".", ""]
+            f"{100 * level.drift_share:+.3f}%" for level in unsettled) + ".", ""]
     return lines
 
 

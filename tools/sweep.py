@@ -116,28 +116,28 @@ def corner_of(run, names):
     return found[0]
 
 
-def reference_runs(cores, out):
-    """The reference's level runs at every locked corner: 12 points a cycle at every point, 24 and 48 at one."""
-    names = list(runs.corners())
-    pin, ghz = reference.CONVERGENCE_POINT
+# the reference's sets of level runs: {name: (corner, or None for every locked corner, settings)}
+PIN, GHZ = reference.CONVERGENCE_POINT
+REFERENCE_SETS = {
+    "points12": (None, [("points", [12]), ("pin", [-20, -10]), ("freq", [77e9])]),
     # at +5 dBm the level still drifts 0.14% over the last fifth of the bench's 250 ns at typical, so it dwells 500 ns
-    sets = {
-        "points12": [("points", [12]), ("pin", [-20, -10]), ("freq", [77e9])],
-        "top12": [("points", [12]), ("pin", [5]), ("freq", [77e9]), ("dwell", [500e-9])],
-        "edges12": [("points", [12]), ("pin", [pin]),
-                    ("freq", sorted(1e9 * ghz for pin, ghz in reference.POINTS if ghz != 77))],
-        "points24": [("points", [24]), ("pin", [pin]), ("freq", [1e9 * ghz])],
-        "points48": [("points", [48]), ("pin", [pin]), ("freq", [1e9 * ghz])],
-    }
-    for name, at in sets.items():
-        runs.sim(["level"], out / name, ",".join(names), at, cores=cores)
+    "top12": (None, [("points", [12]), ("pin", [5]), ("freq", [77e9]), ("dwell", [500e-9])]),
+    "edges12": (None, [("points", [12]), ("pin", [PIN]),
+                       ("freq", sorted(1e9 * ghz for pin, ghz in reference.POINTS if ghz != 77))]),
+    "points24": (None, [("points", [24]), ("pin", [PIN]), ("freq", [1e9 * GHZ])]),
+    "points48": (None, [("points", [48]), ("pin", [PIN]), ("freq", [1e9 * GHZ])]),
     # the convergence check, at typical alone: about an hour
-    runs.sim(["level"], out / "check96", reference.CHECK_CORNER,
-             [("points", [reference.CHECK_POINTS]), ("pin", [pin]), ("freq", [1e9 * ghz])], cores=cores)
+    "check96": (reference.CHECK_CORNER, [("points", [reference.CHECK_POINTS]), ("pin", [PIN]), ("freq", [1e9 * GHZ])]),
+}
+
+
+def reference_runs(cores, out):
+    """The reference's level runs: 12 points a cycle at every point, 24 and 48 at one, at every locked corner, and the
+    convergence check at one corner."""
+    names = list(runs.corners())
+    for name, (corner, at) in REFERENCE_SETS.items():
+        runs.sim(["level"], out / name, corner or ",".join(names), at, cores=cores)
     return read_reference_runs(out, names)
-
-
-REFERENCE_SETS = ("points12", "top12", "edges12", "points24", "points48", "check96")
 
 
 def read_reference_runs(out, names):
@@ -164,7 +164,7 @@ def fit_reference(cores, law_file, out, table, read_only):
     print("corner      dBm   GHz  points  output (mV)  drift (% of output)  reading less applied (dB)")
     for level in sorted(levels, key=lambda item: (names.index(item.corner), item.ghz, item.pin, item.points)):
         print(f"{level.corner:<10} {level.pin:>4g} {level.ghz:>5g} {level.points:>7} {1e3 * level.output:>12.4f} "
-              f"{100 * level.drift / level.output:>+20.4f} "
+              f"{100 * level.drift_share:>+20.4f} "
               f"{deviations[(level.corner, level.pin, level.ghz, level.points)]:>+26.4f}")
     check = reference.convergence_check(levels, fitted)
     if check:
@@ -178,7 +178,7 @@ def fit_reference(cores, law_file, out, table, read_only):
     unsettled = [level for level in levels if not level.settled]
     for level in unsettled:
         print(f"reference: {level.corner} {level.pin:g} dBm {level.ghz:g} GHz {level.points} points drifts "
-              f"{100 * level.drift / level.output:+.3f}% over its last fifth, not under {100 * reference.DRIFT_SHARE:g}%",
+              f"{100 * level.drift_share:+.3f}% over its last fifth, not under {100 * reference.DRIFT_SHARE:g}%",
               file=sys.stderr)
     print(f"reference: written to {table} (law of {law_file})")
     if unsettled:
