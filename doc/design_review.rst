@@ -137,22 +137,22 @@ Figures name the run that made them.
      - high
      - Every RF transient drives its carrier at atan(πfh)/(πh) for its step h = tan(π/N)/(πf) (benches/harness.sp), so the network sees f; flat prewarps each carrier by its own points a cycle; each bench prints the carrier seen and the one driven. The law was refitted on the prewarped level bench (`make law`, typical, worst fit error 0.028 dB). `make reference` runs the level bench at 12, 24 and 48 points a cycle.
      - Every row at the four corners; `make reference`; the datasheet's section "Simulation uncertainty".
-     - Fixed for the carrier: flatness now 1.102, 0.451, 2.050 and 0.371 dB at typical, slow_cold, fast_hot and slow_hot, and the model row 0.008 to 0.030 dB (.ci/run on a clean clone of ca46479). Against the 48-point reference the benches read up to 0.512 dB away (detect at slow_cold, +5 dBm), because the step error does not shrink evenly between 12, 24 and 48 points, and a 96-point run at typical, −10 dBm reads 0.574 dB above the 48-point one, so the reference itself is not converged; the aim of 0.05 dB is unmet and listed in signoff/pending ("Design failures", section "Benches far from the 48-point reference").
+     - Fixed for the carrier: flatness now 1.102, 0.451, 2.050 and 0.371 dB at typical, slow_cold, fast_hot and slow_hot, and the model row 0.008 to 0.030 dB (.ci/run on a clean clone of 3d8e79a). Against the 48-point reference the benches read up to 0.512 dB away (detect at slow_cold, +5 dBm), because the step error does not shrink evenly between 12, 24 and 48 points, and a 96-point run at typical, −10 dBm reads 0.574 dB above the 48-point one, so the reference itself is not converged; the aim of 0.05 dB is unmet and listed in signoff/pending ("Design failures", section "Benches far from the 48-point reference").
    * - U5
      - `make sim`, the README's first command, stopped on a fresh clone for want of the extracted netlist; a failed rerun emptied the last good run, `PIN=-1e1` failed in argparse and a wrong PDK_ROOT was never named.
      - medium
      - The joined netlist is a file target that every simulation target depends on; the tools stop on signoff sim's status with its message; a run goes to a .partial folder renamed on success; arguments are passed as --pin='...'; the tools and the layout script name PDK_ROOT.
      - tests/test_make.py (make's dry run on a copy of the tree without build/), tests/test_tools.py (the kept run, signoff's message, the kit's name, -1e1); `.ci/run` on a clean clone with an empty HOME.
-     - Fixed. 265 pytest cases pass, and `.ci/run` on a clean clone of ca46479 with an empty HOME took 32 min (1890 s) with four corners.
+     - Fixed. 265 pytest cases pass, and `.ci/run` on a clean clone of 3d8e79a with an empty HOME took 31 min (1881 s) with four corners; `make sim` and `make test` ran on a fresh clone of b183c17 with an empty HOME.
    * - U7
      - The cuts to detect and flat were judged at 0.02 dB, ten times finer than the benches' own step error, at slow_cold only.
      - low
      - Each cut was run at every corner and judged against the reference with the uncertainty that the datasheet states, the largest bound of the uncut benches, 0.512 dB (detect at 12 points, slow_hot, −20 dBm). detect and flat at 8 points a cycle stayed within it (0.512 and 0.433 dB at worst) and are adopted; flat with 70 ns and then 30 ns a carrier reached 0.703 dB at fast_hot and is not.
      - `signoff sim signoff/sigil_watch.toml detect --at points=12,8` and `flat --at points=12,8` and `flat --at first=70n --at dwell=30n`, each at the four corners on the extracted core of 7ce3881, against doc/reference.csv; the CPU rows from CI's times.
-     - Partly met. In the clean-clone run of ca46479, flat took 263 to 328 s of transient a corner (124 405 timepoints at 2.11 to 2.64 ms), within the plan's 6 min, and detect 655 to 819 s (292 041 timepoints at 2.24 to 2.80 ms), over its 10 min at every corner; signoff/pending keeps detect's row open. The reference that judged the cuts is not converged (a 96-point run at typical reads 0.574 dB above the 48-point one), so the cuts were judged against the benches' distance from it, not against a bound on the step error. detect's settling check, the drift of each level over the last fifth of its dwell, reads at most 2.82 mV at fast_hot and 3.30 mV at slow_hot, both at +5 dBm (0.64% and 0.87% of the reading, 0.050 and 0.067 dB input-referred), and 0.085 dB input-referred at worst (slow_hot, −20 dBm, 1.83%); against the reference, whose levels dwell 250 ns (500 ns at +5 dBm), detect at 8 points and 80 ns a level reads 0.125 to 0.165 dB low at slow_hot, inside the stated 0.512 dB; how much of that is the dwell and how much the step was not run. The check prints these drifts and fails no run; no bar on them is set.
+     - Partly met. In the clean-clone run of 3d8e79a, flat took 298 to 351 s of transient a corner (124 405 timepoints at 2.39 to 2.82 ms), within the plan's 6 min, and detect 686 to 861 s (292 041 timepoints at 2.35 to 2.95 ms), over its 10 min at every corner; signoff/pending keeps detect's row open. The reference that judged the cuts is not converged (a 96-point run at typical reads 0.574 dB above the 48-point one), so the cuts were judged against the benches' distance from it, not against a bound on the step error. detect's settling check, the drift of each level over the last fifth of its dwell, reads at most 2.82 mV at fast_hot and 3.30 mV at slow_hot, both at +5 dBm (0.64% and 0.87% of the reading, 0.050 and 0.067 dB input-referred), and 0.085 dB input-referred at worst (slow_hot, −20 dBm, 1.83%); against the reference, whose levels dwell 250 ns (500 ns at +5 dBm), detect at 8 points and 80 ns a level reads 0.125 to 0.165 dB low at slow_hot, inside the stated 0.512 dB; how much of that is the dwell and how much the step was not run. The check prints these drifts and fails no run; no bar on them is set.
    * - U9
      - The locked corners missed the slow hot one (ss MOS, hbt and cap wcs, res bcs, 1.08 V, 125 °C), where conformance read −2.14 dB at −20 dBm, and no level run there finished within 30 minutes on ngspice's default solver.
      - high
      - The lock gained slow_hot, which every make target accepts by name; every transient bench runs with `.option klu`, which cut a 20 ns level run at slow_hot from 80.6 to 42.2 s (4.36 to 2.34 ms a timepoint).
      - Every row at slow_hot; conformance at slow_hot stands in signoff/pending.
-     - Open. conformance reads 2.075 dB at slow_hot, −2.075 dB at −20 dBm and −1.17 dB at +5 dBm; every other row is met there, with S11 −13.62 dB, pad_loss 0.88 dB, flatness 0.371 dB, pm_dm 87.3°, pm_cm 81.4°, startup 0.77 µs and the model 0.008 dB (.ci/run on a clean clone of ca46479). Holding the responsivity over temperature is the next work on the circuit.
+     - Open. conformance reads 2.075 dB at slow_hot, −2.075 dB at −20 dBm and −1.17 dB at +5 dBm; every other row is met there, with S11 −13.62 dB, pad_loss 0.88 dB, flatness 0.371 dB, pm_dm 87.3°, pm_cm 81.4°, startup 0.77 µs and the model 0.008 dB (.ci/run on a clean clone of 3d8e79a). Holding the responsivity over temperature is the next work on the circuit.

@@ -314,7 +314,7 @@ Joining the 64 unit HBTs and their unit sinks into two devices with a multiplier
 The bench was left unchanged then.
 
 After the prewarp, flat at 8 points a cycle of its fastest carrier stayed within 0.433 dB of the 48-point reference at every corner, inside the 0.512 dB bar, and steps there now, with 124 405 timepoints in place of 196 820; the dwell cut (70 ns, then 30 ns a carrier) reached 0.703 dB at fast_hot and was not taken (`signoff sim signoff/sigil_watch.toml flat --corner typical,slow_cold,fast_hot,slow_hot --samples 0 --at points=12,8` and `--at first=70n --at dwell=30n`, extracted core of 7ce3881).
-flat then took 271, 328, 263 and 277 s of transient at typical, slow_cold, fast_hot and slow_hot, 2.11 to 2.64 ms a timepoint, within 6 min at every corner (clean-clone sign-off of ca46479, no other work on the machine), and the row left signoff/pending.
+flat then took 271, 328, 263 and 277 s of transient at typical, slow_cold, fast_hot and slow_hot, 2.11 to 2.64 ms a timepoint, within 6 min at every corner (clean-clone sign-off of ca46479, no other work on the machine), and the row left signoff/pending; the next clean-clone sign-off (3d8e79a) took 298 to 351 s, 9 s inside the budget at slow_cold.
 With other simulations sharing the machine, the clean-clone run of bf9fa2c took 440 to 481 s, so flat still misses its budget on a loaded machine.
 
 Stretch rows for S11 and conformance missed

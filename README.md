@@ -27,7 +27,7 @@ doc/layout.rst describes the floorplan, the matching and the inductance estimate
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of ca46479 (32 min), whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
+The figures below come from `.ci/run` on a clean clone of 3d8e79a (31 min), whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C), fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C) and slow_hot (ss MOS, hbt and cap wcs, res bcs, 1.08 V, 125 °C).
 slow_cold and fast_hot pair the resistor skew against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot; slow_hot pairs the heat with the low sheet, so nothing there makes up for the square law's 1/VT.
 Every figure is the extracted core's, except those of the model and model_lag rows, which come from the Verilog-A model and its command bench (the rectifier and its bias simulated from their schematic, the rest of the detector with the extracted core).
@@ -139,13 +139,13 @@ detect dwells 20 ns at zero RF and 80 ns at each level, and flat 100 ns on the f
 Magic extracts every MOS finger as a device of its own, which made a timepoint of the whole circuit cost 3.8 ms against 2.0 to 2.2 ms on the schematic.
 `make layout` therefore joins the fingers back into the schematic's devices and drops the shorted dummies (tools/merge_fingers.py), keeping every extracted capacitance, and the whole-detector sign-off simulates that netlist.
 
-In the clean-clone run of ca46479, on 8 cores with no other work on the machine, detect took 10.9 to 13.6 min a corner (655 to 819 s of transient, 292 041 timepoints at 2.24 to 2.80 ms) and flat 4.4 to 5.5 min (263 to 328 s, 124 405 timepoints at 2.11 to 2.64 ms); slow_cold is the slowest corner in both.
-The model bench's ngspice runs took 6.3 to 7.4 min a corner, the whole-detector rows 14 min (823 s) and its four fault runs 16 min (938 s), and the whole `.ci/run` took 32 min (1890 s) with the layout, both sign-offs and the tests.
-The clean-clone run of bf9fa2c, the same design and benches with other simulations sharing the machine, took 13.1 to 15.1 min for detect and 7.3 to 8.0 min for flat, 11 to 20% and 47 to 68% longer, so a timepoint's cost moves that much with the machine's load.
+In the clean-clone run of 3d8e79a, on 8 cores with no other work on the machine, detect took 11.4 to 14.4 min a corner (686 to 861 s of transient, 292 041 timepoints at 2.35 to 2.95 ms) and flat 5.0 to 5.8 min (298 to 351 s, 124 405 timepoints at 2.39 to 2.82 ms); slow_cold is the slowest corner in both. The run of ca46479 before it, the same netlist and benches, took 655 to 819 s for detect and 263 to 328 s for flat.
+The model bench's ngspice runs took 6.4 to 7.7 min a corner, the whole-detector rows 14 min (866 s) and its four fault runs 15 min (908 s), and the whole `.ci/run` took 31 min (1881 s) with the layout, both sign-offs and the tests.
+The clean-clone run of bf9fa2c, the same design and benches with other simulations sharing the machine, took 13.1 to 15.1 min for detect and 7.3 to 8.0 min for flat, 11 to 20% and 47 to 68% longer than that of ca46479, so a timepoint's cost moves that much with the machine's load.
 Before KLU and the 8-point step, in the clean-clone run of adf65f9 at three corners, detect took 749 to 990 s over 462 041 timepoints at 1.6 to 2.1 ms, and flat 325 to 362 s over 196 820 timepoints at 1.65 to 1.84 ms.
 KLU was no slower at typical (a 20 ns level run took 45.2 s against 46.9) and makes slow_hot possible: with the default solver no level run there finished within signoff sim's 30 minutes, at 8.0 ms a timepoint, and KLU took a 20 ns level run at slow_hot from 80.6 to 42.2 s ("Design failures", section "Level runs at the slow hot corner past their time-out").
 The 8-point step takes two thirds of the 12-point timepoints, and detect and flat at 8 points read as close to the 48-point reference of `make reference` as at 12 (0.512 dB at worst against 0.512), at every corner, though that reference is not converged; the datasheet's section "Simulation uncertainty" states that distance.
-flat is within the plan's 6 min at every corner in the run of ca46479, by 32 s at slow_cold; detect is over its 10 min at every corner, and signoff/pending keeps it open ("Design failures", section "Detect over its CPU budget").
+flat is within the plan's 6 min at every corner in the run of 3d8e79a, by 9 s at slow_cold, so a loaded machine can take it over; detect is over its 10 min at every corner, and signoff/pending keeps it open ("Design failures", section "Detect over its CPU budget").
 
 `make reference` runs outside CI: a 12-point level run took 6 to 9 minutes there, a 48-point one over half an hour, and its 96-point check at typical took 62 min (3729 s over 2.14 million timepoints).
 
