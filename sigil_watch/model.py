@@ -114,16 +114,27 @@ def top_level(design=DESIGN):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(name, folder):
-    """Run benches/NAME.sp in the run folder; return the checked log's text and its figures."""
+def start_deck(name, folder):
+    """Start benches/NAME.sp in the run folder, its log in NAME.log; finish_deck waits for it."""
     log = folder / f"{name}.log"
     with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", str(BENCHES / f"{name}.sp")], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise SigilError(f"ngspice stopped with status {done.returncode} on {name}.sp; see {log}")
+        return subprocess.Popen(["ngspice", "-b", str(BENCHES / f"{name}.sp")], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+
+
+def finish_deck(name, folder, process):
+    """Wait for a started deck; return the checked log's text and its figures."""
+    status = process.wait()
+    log = folder / f"{name}.log"
+    if status != 0:
+        raise SigilError(f"ngspice stopped with status {status} on {name}.sp; see {log}")
     text = logcheck.check_file(log)
     return text, post.measures(text)
+
+
+def run_deck(name, folder):
+    """Run benches/NAME.sp in the run folder; return the checked log's text and its figures."""
+    return finish_deck(name, folder, start_deck(name, folder))
 
 
 def fundamental(in_phase, quadrature, frequency, cycles=RECTIFIER_CYCLES):
@@ -167,8 +178,8 @@ def gain_stage(folder):
     return {"gain": (out_on - out_zero) / (emit_on - emit_zero), "offset": out_zero, "common": common, "lag": lag}
 
 
-def whole_circuit(folder):
-    text, values = run_deck("model_whole", folder)
+def whole_circuit(folder, process):
+    text, values = finish_deck("model_whole", folder, process)
     stop, level, early, late = post.needed(values, "stop_s", "out_level", "early_level", "late_level")
     rawfile.read(folder / "whole.raw", 1, stop=stop)
     return {"transistor_v": level, "transistor_drift_v": late - early} | post.cpu(text)
@@ -230,16 +241,23 @@ def bench(folder):
     (folder / "top.spice").write_text(top_level())
     shutil.copyfile(OSDI, folder / "sigil_watch.osdi")
 
-    parameters = rectifier_levels(folder, thermal) | network_response(folder) | gain_stage(folder)
-    write_model(folder, parameters)
-    with (folder / "parameters.csv").open("w") as table:
-        table.write("name,value,unit\n")
-        for name, unit in UNITS.items():
-            table.write(f"{name},{parameters[name]:.9g},{unit}\n")
+    # the whole circuit's transient runs beside the block runs, because it takes as long as all of them
+    process = start_deck("model_whole", folder)
+    try:
+        parameters = rectifier_levels(folder, thermal) | network_response(folder) | gain_stage(folder)
+        write_model(folder, parameters)
+        with (folder / "parameters.csv").open("w") as table:
+            table.write("name,value,unit\n")
+            for name, unit in UNITS.items():
+                table.write(f"{name},{parameters[name]:.9g},{unit}\n")
 
-    model_v, power_v, frequency_v = model_runs(folder)
-    write_sweeps(folder, power_v, frequency_v)
-    whole = whole_circuit(folder)
+        model_v, power_v, frequency_v = model_runs(folder)
+        write_sweeps(folder, power_v, frequency_v)
+        whole = whole_circuit(folder, process)
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
     error = input_referred(POWER_DBM, power_v, whole["transistor_v"]) - COMPARE_DBM
     return {
         "err_db": abs(error),
