@@ -19,7 +19,7 @@ MERGED := build/extracted/core_merged.spice
 # signoff sim at a locked corner, named in full (fast stands for fast_hot)
 corner_args = --corner='$(CORNER)' --temp='$(TEMP)' --vdd='$(VDD)' --jobs='$(JOBS)'
 
-.PHONY: all venv tables size layout osdi model law reference sim s11 budget crossings test signoff datasheet clean
+.PHONY: all venv tables size layout osdi model law reference temperature sim s11 budget crossings test signoff datasheet clean
 
 all: size
 
@@ -72,6 +72,10 @@ law: venv $(MERGED)
 # the reference at every locked corner and its 96-point check at typical, outside CI: over two and a half hours with JOBS=8
 reference: venv $(MERGED)
 	$(PY) tools/sweep.py reference --jobs '$(JOBS)'
+
+# the level bench at typical over temperature and level into doc/temperature.csv, outside CI: 15 runs of about 10 minutes
+temperature: venv $(MERGED)
+	$(PY) tools/sweep.py temperature --jobs '$(JOBS)'
 
 # --pin=... so that a negative level is not taken for an option
 sim: venv $(MERGED)

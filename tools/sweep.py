@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""make law, make budget and make reference: sweeps of the level and offset benches through signoff sim."""
+"""make law, make budget, make reference and make temperature: sweeps of the level and offset benches through signoff
+sim."""
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,12 +12,11 @@ import numpy as np
 
 import runs
 from runs import ROOT, ArgumentError, RunError, SigilError
-from sigil_watch import errors, law, post, reference
+from sigil_watch import errors, law, post, reference, temperature
 from sim import level_figures
 
 LAW_DBM = list(range(-20, 6))
 SEEDS = list(range(1, 31))
-BUDGET_TEMPS = (-40, 27, 125)
 BUDGET_GHZ = (72, 77, 82)
 
 
@@ -68,21 +69,17 @@ def mismatch_figures(out, bench, *names):
     return np.array([found[seed] for seed in SEEDS]).T
 
 
-def budget(cores, law_file, out):
+def budget(cores, law_file, out, table):
     fitted = law.read(law_file)
+    # the temperature term is the sweep's, read before anything runs so that a missing table fails at once
+    points = temperature.read(table, fitted)
+    temperature.check(points)
+
     runs.sim(["offset", "rectifier_offset"], out / "offset", "typical", samples=len(SEEDS), cores=cores)
-
-    # the 27 C, 77 GHz run serves both the temperature and the frequency items
-    runs.sim(["level"], out / "temperature", "typical", [("pin", [-10]), ("freq", [77e9]), ("temp", BUDGET_TEMPS)],
-             cores=cores)
-    runs.sim(["level"], out / "frequency", "typical", [("pin", [-10]), ("freq", [72e9, 82e9]), ("temp", [27])],
-             cores=cores)
-
-    by_temp = levels(out / "temperature", point)
-    expect(by_temp, [(temp, 77.0, -10.0) for temp in BUDGET_TEMPS], "(C, GHz, dBm)", out / "temperature")
+    runs.sim(["level"], out / "frequency", "typical", [("pin", [-10]), ("freq", [1e9 * ghz for ghz in BUDGET_GHZ]),
+                                                       ("temp", [27])], cores=cores)
     by_freq = levels(out / "frequency", point)
-    expect(by_freq, [(27.0, ghz, -10.0) for ghz in BUDGET_GHZ if ghz != 77], "(C, GHz, dBm)", out / "frequency")
-    by_freq[(27.0, 77.0, -10.0)] = by_temp[(27.0, 77.0, -10.0)]
+    expect(by_freq, [(27.0, ghz, -10.0) for ghz in BUDGET_GHZ], "(C, GHz, dBm)", out / "frequency")
 
     offsets, gains = mismatch_figures(out / "offset", "offset", "vos_mv", "gain")
     rectifier, = mismatch_figures(out / "offset", "rectifier_offset", "emitters_mv")
@@ -90,21 +87,89 @@ def budget(cores, law_file, out):
     mean, sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
     rectifier_sigma = float(np.std(rectifier, ddof=1))
     small = float(fitted.volts(-20) - fitted.c)
+    span = f"{min(temperature.TEMPS):g} to {max(temperature.TEMPS):g} C"
 
     print("item                                   figure")
     print(f"offset at the emitters, 30 seeds       mean {mean:+.3f} mV, sigma {sigma:.3f} mV, 3 sigma {3 * sigma:.3f} mV")
     print(f"rectifier alone, 30 seeds              sigma {rectifier_sigma:.3f} mV, 3 sigma {3 * rectifier_sigma:.3f} mV")
     print(f"offset input-referred at -20 dBm       3 sigma {10 * math.log10(1 + 3e-3 * sigma * gain / small):+.3f} dB")
     print(f"gain from the emitters, 30 seeds       mean {gain:.4f}")
-    for temp in BUDGET_TEMPS:
-        error = fitted.dbm(by_temp[(float(temp), 77.0, -10.0)]["level"]) + 10
-        print(f"responsivity at -10 dBm, {temp:>4} C        {error:+.3f} dB")
+    for pin, (error, temp) in temperature.worst_by_level(points).items():
+        print(f"{f'error over {span} at {pin:+g} dBm':<39}{error:+.3f} dB (at {temp:g} C)")
     readings = [fitted.dbm(by_freq[(27.0, float(ghz), -10.0)]["level"]) for ghz in BUDGET_GHZ]
     for ghz, reading in zip(BUDGET_GHZ, readings):
         print(f"reading at -10 dBm, {ghz} GHz            {reading + 10:+.3f} dB")
     print(f"ripple over 72 to 82 GHz               {max(readings) - min(readings):.3f} dB")
-    print(f"runs: signoff sim at typical (1.2 V) of level at -10 dBm, and of offset and rectifier_offset with the kit's "
-          f"mismatch sections, seeds 1 to 30; folders under {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
+    print(f"runs: signoff sim at typical (1.2 V) of level at -10 dBm and 27 C, and of offset and rectifier_offset with "
+          f"the kit's mismatch sections, seeds 1 to 30; folders under {shown(out)}")
+    print(f"temperature: the largest error over {span} at each level from {shown(Path(table))} (make temperature)")
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+# signoff sim names a run's folder by the settings asked for, such as typical_freq_7.7e10_pin_-10.0_temp_125.0
+ASKED = re.compile(r"(?:^|_)(pin|temp)_([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(?=_|$)")
+
+
+def asked(run, name):
+    found = dict(ASKED.findall(run.folder.name))
+    if name not in found:
+        raise RunError(f"{run.folder} names no {name} in its folder name, so its setting cannot be checked")
+    return float(found[name])
+
+
+def read_temperature_runs(out, fitted):
+    """The sweep's points, each run checked against the corner, supply, temperature and level asked for."""
+    points = []
+    for run in runs.runs(out, "level"):
+        if not run.folder.name.startswith(temperature.CORNER + "_"):
+            raise RunError(f"{run.folder} is not a run at {temperature.CORNER}")
+        vdd, temp = runs.check_settings(run, temperature.CORNER, temp=asked(run, "temp"))
+        pin = run.value("pin")
+        if not math.isclose(pin, asked(run, "pin"), abs_tol=1e-9):
+            raise RunError(f"{run.folder} ran at {pin:g} dBm, not the {asked(run, 'pin'):g} dBm asked for")
+        found = level_figures(run)
+        points.append(temperature.point(temperature.CORNER, vdd, temp, pin, run.value("freq") / 1e9, found["level"],
+                                        found["drift"], fitted))
+    return points
+
+
+def temperature_sweep(cores, law_file, out, table, temps, levels_dbm, read_only):
+    fitted = law.read(law_file)
+    if not read_only:
+        runs.sim(["level"], out, temperature.CORNER, [("pin", levels_dbm), ("freq", [1e9 * temperature.GHZ]),
+                                                      ("temp", temps)], cores=cores)
+    points = read_temperature_runs(out, fitted)
+    temperature.check(points, temps, levels_dbm)
+
+    command = "make temperature (tools/sweep.py temperature)"
+    if (tuple(temps), tuple(levels_dbm)) != (temperature.TEMPS, temperature.LEVELS):
+        command = (f"tools/sweep.py temperature --temps={','.join(map(runs.label, temps))} "
+                   f"--levels={','.join(map(runs.label, levels_dbm))}")
+    temperature.write(points, table, f"generated by {command} from the signoff sim runs of benches/level.sp in "
+                      f"{shown(out)} at {temperature.CORNER}, {temperature.VDD:g} V and {temperature.GHZ:g} GHz, "
+                      f"read through the law of {shown(law_file)}")
+
+    grid = {(item.temp, item.pin): item for item in points}
+    print(f"input-referred error against the law (dB) at {temperature.CORNER}, {temperature.VDD:g} V and "
+          f"{temperature.GHZ:g} GHz")
+    print("   C " + "".join(f"{f'{pin:+g} dBm':>10}" for pin in levels_dbm))
+    for temp in temps:
+        print(f"{temp:>4g} " + "".join(f"{grid[(temp, pin)].error:>+10.3f}" for pin in levels_dbm))
+    print("worst" + "".join(f"{error:>+10.3f}" for error, _ in temperature.worst_by_level(points).values()))
+    outside = [item for item in points if abs(item.error) > temperature.AIM_DB]
+    print(f"aim of +-{temperature.AIM_DB:g} dB: " + ("met at every point" if not outside else "missed at " + ", ".join(
+        f"{item.temp:g} C {item.pin:g} dBm ({item.error:+.3f} dB)" for item in sorted(outside, key=lambda item: (item.pin, item.temp)))))
+    unsettled = [item for item in points if not item.settled]
+    for item in unsettled:
+        print(f"temperature: {item.temp:g} C {item.pin:g} dBm drifts {100 * item.drift_share:+.3f}% over its last fifth, "
+              f"not under {100 * temperature.DRIFT_SHARE:g}%", file=sys.stderr)
+    print(f"temperature: written to {table} (law of {law_file})")
+    if unsettled:
+        raise RunError(f"{len(unsettled)} runs of the temperature sweep have not settled within their dwell")
 
 
 def corner_of(run, names):
@@ -185,29 +250,52 @@ def fit_reference(cores, law_file, out, table, read_only):
         raise RunError(f"{len(unsettled)} reference runs have not settled within their dwell")
 
 
+def numbers(name, text):
+    """A comma-separated list of settings, each checked against its range."""
+    values = [runs.setting(name, word) for word in text.split(",")]
+    if len(set(values)) != len(values):
+        raise ArgumentError(f"{name} repeats a value in {text!r}")
+    return tuple(values)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["law", "budget", "reference"])
+    parser.add_argument("what", choices=["law", "budget", "reference", "temperature"])
     parser.add_argument("--jobs", default="2", help="cores for signoff sim, one ngspice run each")
-    parser.add_argument("--law", default=str(ROOT / "design" / "law.txt"), help="law file to write (law) or read (budget)")
-    parser.add_argument("--out", help="folder for the runs (default build/law, build/budget or build/reference)")
-    parser.add_argument("--table", default=str(ROOT / "doc" / "reference.csv"), help="reference file to write")
+    parser.add_argument("--law", default=str(ROOT / "design" / "law.txt"),
+                        help="law file to write (law) or read (the others)")
+    parser.add_argument("--out", help="folder for the runs (default build/law, build/budget, build/reference or "
+                                      "build/temperature)")
+    parser.add_argument("--table", help="table to write (reference: doc/reference.csv, temperature: "
+                                        "doc/temperature.csv) or, for budget, the temperature table to read")
     parser.add_argument("--read", action="store_true",
-                        help="reference: read the runs already under --out in place of running them")
+                        help="reference and temperature: read the runs already under --out in place of running them")
+    parser.add_argument("--temps", default=",".join(map(runs.label, temperature.TEMPS)),
+                        help="temperature: a subset of temperatures in C, whose table goes under --out unless --table "
+                             "names one")
+    parser.add_argument("--levels", default=",".join(map(runs.label, temperature.LEVELS)),
+                        help="temperature: a subset of levels in dBm, as --temps")
     args = parser.parse_args(argv)
     try:
         cores = runs.jobs(args.jobs)
+        temps = numbers("TEMP", args.temps)
+        levels_dbm = numbers("PIN", args.levels)
     except ArgumentError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 2
 
+    out = Path(args.out or ROOT / "build" / args.what).resolve()
     try:
         if args.what == "law":
-            fit_law(cores, args.law, Path(args.out or ROOT / "build" / "law").resolve())
+            fit_law(cores, args.law, out)
         elif args.what == "budget":
-            budget(cores, args.law, Path(args.out or ROOT / "build" / "budget").resolve())
+            budget(cores, args.law, out, Path(args.table or ROOT / "doc" / "temperature.csv"))
+        elif args.what == "reference":
+            fit_reference(cores, args.law, out, args.table or ROOT / "doc" / "reference.csv", args.read)
         else:
-            fit_reference(cores, args.law, Path(args.out or ROOT / "build" / "reference").resolve(), args.table, args.read)
+            whole = (temps, levels_dbm) == (temperature.TEMPS, temperature.LEVELS)
+            table = Path(args.table or (ROOT / "doc" if whole else out) / "temperature.csv")
+            temperature_sweep(cores, args.law, out, table, temps, levels_dbm, args.read)
     except (RunError, SigilError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
