@@ -9,7 +9,7 @@ FREQ ?= 77e9
 JOBS ?= 2
 SIGNOFF_DIR ?= build/signoff
 GDS ?= build/gds/core.gds
-# --no-model while the model bench has not run
+# --no-model while the model bench has not run, --no-temperature while make temperature has not
 DATASHEET_OPTIONS ?=
 CROSSING_BENCHES := s11 loops offset power startup model_long
 CROSSING_CORNERS := slow_cold_crossed,slow_hot_crossed,fast_hot_crossed,fast_cold_crossed
