@@ -77,7 +77,7 @@ The first two are circuit slips carried into the layout script, and the third an
 The fifth is a circuit slip in the sizing targets, C1 a decade low, which `make size layout` carries into the drawn core; it moves the envelope lag that the model bench fits from 20.4 to 29.7 ns to 278.0 to 293.2 ns over the four corners (the fault runs of the same sign-off).
 The oversized b1 landing fails pad_loss at every corner, 4.85 dB at slow_cold at worst; the empty via array under filter_1's plate takes the computed loop from 1.36 to 3.64 Ω and fails pad_loss_loop_spread at seven of its eight points, 4.01 dB at slow_cold at 1.3 times at worst.
 
-`make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gives the input-referred error budget:
+The last budget (the level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gave this input-referred error budget:
 
 | item | figure |
 |---|---|
@@ -88,6 +88,10 @@ The oversized b1 landing fails pad_loss at every corner, 4.85 dB at slow_cold at
 | reading at −10 dBm, 72 and 82 GHz against 77 GHz | −0.24 dB, +0.15 dB |
 
 Note that the offset row's own ±4 mV, taken whole, moves the reading at −20 dBm by about 1.7 dB, so an untrimmed part can use most of the conformance limit at the bottom of the range.
+
+`make budget` now takes its temperature term from the table of `make temperature` (doc/temperature.csv), the largest error over −40 to 125 °C at each of −20, −10 and +5 dBm, and runs the level bench itself at 27 °C and 72, 77 and 82 GHz alone.
+It stops and names `make temperature` while that table is absent.
+The temperature sweep has not been run on the present design, so neither the table nor a budget with that term exists yet.
 
 ## Ports
 
@@ -117,10 +121,13 @@ A run is written to a folder ending in .partial, which replaces the last good ru
 A missing kit is named by the folder that PDK_ROOT gives.
 `make sim` prints the settings simulated, the carrier that the network sees and the one driven, the reading against the applied level, the output at zero RF and at the level, and the drift over the last fifth of the dwell.
 `make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make layout` draws the core into build/gds/core.gds and writes its extracted netlists under build/extracted, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast_hot` runs the match, and `make budget` prints the input-referred error budget.
+`make temperature JOBS=2` runs the level bench outside CI at typical process and 1.2 V at −40, 0, 27, 85 and 125 °C, at −20, −10 and +5 dBm and 77 GHz (15 runs of about 10 minutes each), and writes the input-referred error against design/law.txt at every point to doc/temperature.csv and prints it, against an aim of ±1 dB.
+`tools/sweep.py temperature --read` rebuilds the table from the runs already in build/temperature, and `--temps=-40,125 --levels=-10` runs a subset, whose table goes into the run folder unless `--table` names one.
 `make reference JOBS=8` runs the reference outside CI, the level bench at each locked corner at 12 points a carrier cycle at −20, −10 and +5 dBm at 77 GHz and at −10 dBm at 72 and 82 GHz, at 24 and 48 points at −10 dBm and 77 GHz, and at 96 points there at typical to check convergence, and writes doc/reference.csv, which the datasheet compares with detect and flat; its 48-point runs take over half an hour each.
 `make crossings` runs the short benches and the model bench outside CI at four corners of benches/crossings.toml that skew the passives against the transistors, and doc/crossings.rst gives their figures.
 `make osdi` compiles the Verilog-A model model/sigil_watch.va with OpenVAF into build/model/sigil_watch.osdi, and `make model CORNER=slow_cold` runs the model bench at one corner and copies its power sweep (−25 to +10 dBm in 1 dB steps), frequency sweep (72 to 82 GHz in 1 GHz steps) and fitted parameters to build/model/slow_cold.
 `make datasheet` writes doc/datasheet.rst and its plots under doc/plots from the last sign-off run in build/signoff and the core's GDS; SIGNOFF_DIR and GDS name another run, and `DATASHEET_OPTIONS=--no-model` leaves the model out of a run that has none.
+The datasheet plots and lists the error over temperature from doc/temperature.csv and stops without it, unless `DATASHEET_OPTIONS=--no-temperature` leaves the sweep out and states that it was not run.
 `.ci/run` is the whole check.
 
 ## Tools
@@ -137,7 +144,7 @@ A missing kit is named by the folder that PDK_ROOT gives.
 `signoff run signoff/sigil_core.toml` and `signoff run signoff/sigil_watch.toml` are the sign-off, and `make signoff` runs both after `make layout`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
-The same list holds, under keys with no colon, what is not built yet: the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, the temperature sweep, supply rejection, headroom, power-down, offset trim and the control logic.
+The same list holds, under keys with no colon, what is not built yet: the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, supply rejection, headroom, power-down, offset trim and the control logic, and it names the temperature sweep, which is built but not run.
 
 ## Simulation time
 
