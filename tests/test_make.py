@@ -60,3 +60,9 @@ def test_a_newer_design_draws_the_core_again(fresh):
     os.utime(fresh / "design/sizes.spice", (merged + 10, merged + 10))
     lines = dry_run(fresh, "test")
     assert step(lines, LAYOUT_STEP) < step(lines, "-m pytest")
+
+
+def test_make_temperature_draws_the_core_and_passes_the_jobs(fresh):
+    lines = dry_run(fresh, "temperature", "JOBS=1")
+    assert step(lines, LAYOUT_STEP) < step(lines, "tools/sweep.py temperature")
+    assert "--jobs '1'" in lines[step(lines, "tools/sweep.py temperature")]
