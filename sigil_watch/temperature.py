@@ -14,6 +14,7 @@ TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)
 LEVELS = (-20.0, -10.0, 5.0)
 # the aim for the reading's error over temperature, in dB either side of the applied level
 AIM_DB = 1.0
+# a run drifts by less than this share of its output over the last fifth of its dwell, as the reference's
 DRIFT_SHARE = 1e-3
 COLUMNS = ["corner", "vdd_v", "temp_c", "pin_dbm", "freq_ghz", "output_v", "drift_v", "error_db"]
 # the error column is written to six decimals, so a table read back under another law is caught well above rounding
@@ -103,7 +104,8 @@ def check(points, temps=TEMPS, levels=LEVELS):
     wanted = {(float(temp), float(pin)) for temp in temps for pin in levels}
     missing = sorted(wanted - set(keys))
     if missing:
-        raise MeasurementError("the sweep has no run at " + "; ".join(f"{temp:g} C {pin:g} dBm" for temp, pin in missing))
+        raise MeasurementError("the sweep has no run at " + "; ".join(
+            f"{temp:g} C {pin:g} dBm" for temp, pin in missing))
     extra = sorted(set(keys) - wanted)
     if extra:
         raise MeasurementError("the sweep has runs outside its temperatures and levels, at " + "; ".join(

@@ -106,3 +106,8 @@ def test_a_subset_is_checked_against_its_own_grid():
     temperature.check(items, (-40.0, 125.0), (-10.0,))
     with pytest.raises(MeasurementError, match="no run at -40 C -20 dBm"):
         temperature.check(items)
+
+
+def test_a_drifting_run_is_not_settled():
+    assert temperature.Point("typical", 1.2, 125.0, -10.0, 77.0, 0.04, 0.39e-4, 0.0).settled
+    assert not temperature.Point("typical", 1.2, 125.0, -10.0, 77.0, 0.04, -0.41e-4, 0.0).settled

@@ -110,7 +110,7 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-# signoff sim names a run's folder by the settings asked for, such as typical_freq_7.7e10_pin_-10.0_temp_125.0
+# signoff sim names a run's folder by the settings asked for, such as typical_freq_77000000000.0_pin_-10.0_temp_125.0
 ASKED = re.compile(r"(?:^|_)(pin|temp)_([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(?=_|$)")
 
 
@@ -159,14 +159,16 @@ def temperature_sweep(cores, law_file, out, table, temps, levels_dbm, read_only)
     print("   C " + "".join(f"{f'{pin:+g} dBm':>10}" for pin in levels_dbm))
     for temp in temps:
         print(f"{temp:>4g} " + "".join(f"{grid[(temp, pin)].error:>+10.3f}" for pin in levels_dbm))
-    print("worst" + "".join(f"{error:>+10.3f}" for error, _ in temperature.worst_by_level(points).values()))
-    outside = [item for item in points if abs(item.error) > temperature.AIM_DB]
+    worst = temperature.worst_by_level(points)
+    print("worst" + "".join(f"{worst[pin][0]:>+10.3f}" for pin in levels_dbm))
+    outside = sorted((item for item in points if abs(item.error) > temperature.AIM_DB),
+                     key=lambda item: (item.pin, item.temp))
     print(f"aim of +-{temperature.AIM_DB:g} dB: " + ("met at every point" if not outside else "missed at " + ", ".join(
-        f"{item.temp:g} C {item.pin:g} dBm ({item.error:+.3f} dB)" for item in sorted(outside, key=lambda item: (item.pin, item.temp)))))
+        f"{item.temp:g} C {item.pin:g} dBm ({item.error:+.3f} dB)" for item in outside)))
     unsettled = [item for item in points if not item.settled]
     for item in unsettled:
-        print(f"temperature: {item.temp:g} C {item.pin:g} dBm drifts {100 * item.drift_share:+.3f}% over its last fifth, "
-              f"not under {100 * temperature.DRIFT_SHARE:g}%", file=sys.stderr)
+        print(f"temperature: {item.temp:g} C {item.pin:g} dBm drifts {100 * item.drift_share:+.3f}% over its last "
+              f"fifth, not under {100 * temperature.DRIFT_SHARE:g}%", file=sys.stderr)
     print(f"temperature: written to {table} (law of {law_file})")
     if unsettled:
         raise RunError(f"{len(unsettled)} runs of the temperature sweep have not settled within their dwell")
