@@ -241,7 +241,7 @@ def bench(folder):
     (folder / "top.spice").write_text(top_level())
     shutil.copyfile(OSDI, folder / "sigil_watch.osdi")
 
-    # the whole circuit's transient runs beside the block runs, because it takes as long as all of them
+    # the whole circuit runs beside the block runs, which take none of its results
     process = start_deck("model_whole", folder)
     try:
         parameters = rectifier_levels(folder, thermal) | network_response(folder) | gain_stage(folder)
