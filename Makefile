@@ -19,7 +19,7 @@ MERGED := build/extracted/core_merged.spice
 # signoff sim at a locked corner, named in full (fast stands for fast_hot)
 corner_args = --corner='$(CORNER)' --temp='$(TEMP)' --vdd='$(VDD)' --jobs='$(JOBS)'
 
-.PHONY: all venv tables size layout osdi model law reference sim s11 budget crossings test signoff datasheet clean
+.PHONY: all venv tables size layout osdi model law reference sim s11 supply_carrier budget crossings test signoff datasheet clean
 
 all: size
 
@@ -79,6 +79,10 @@ sim: venv $(MERGED)
 
 s11: venv $(MERGED)
 	$(PY) tools/sim.py s11 $(corner_args)
+
+# the supply bench's carrier check at typical, outside CI, recorded in doc/supply_carrier.txt for the datasheet
+supply_carrier: venv $(MERGED)
+	$(PY) tools/sim.py supply_carrier --jobs '$(JOBS)'
 
 budget: venv $(MERGED)
 	$(PY) tools/sweep.py budget --jobs '$(JOBS)'

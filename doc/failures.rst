@@ -455,3 +455,19 @@ Conformance further off at the slow hot corner after the retune
 On the retuned input network, detect at slow_hot read −2.653 dB at −20 dBm and −1.606 dB at +5 dBm against the law refitted at typical, so conformance there went from 2.075 to 2.653 dB; the other three corners read 0.094, 0.925 and 0.580 dB (.ci/run on a clean clone of ab75d55, against 3d8e79a's).
 pad_loss now reads 0.745 dB at typical and 1.659 dB at slow_hot, 0.91 dB apart, where the network before read 0.43 and 0.88 dB, 0.45 dB apart: on the computed loop the network has less junction voltage to spare at the slow corners, and what the slow corners lose against typical comes through the law almost whole at −20 dBm.
 No fix is in this change: the rows on the loop spread hold, conformance at slow_hot stays in signoff/pending with its new figure, and holding the responsivity over temperature and corners is the next work on the circuit.
+
+Supply ripple read low from its onset
+-------------------------------------
+
+The supply bench's first version fitted the output's ripple over the first period after the sine started on vdd, and read 7.2 µV at 100 kHz and 161 µV at 1 MHz at typical, where the AC run of the same circuit gives 8.8 and 194 µV.
+The onset excites the bias and base networks, and the output takes about 2 µs to settle onto its steady ripple.
+The fit now starts 2 µs after the onset, both halves of its window must agree within 2%, and each frequency must agree with the AC run within 5%; the bench then reads 8.79, 194.3 and 404.5 µV at typical against 8.79, 194.2 and 404.6 µV from the AC run.
+
+Supply ripple through the base network
+--------------------------------------
+
+Ripple on vdd reaches both bases through the divider, and b1 (20 kΩ, with the coupling capacitor and Q1's junctions) and b2 (6.67 kΩ, with its 2 pF bypass and Q2's junctions) filter it with time constants about 5.7 ns apart, taken from b1 − b2 at 100 kHz in the AC run at typical.
+At 10 MHz the bases then differ by 0.59 mV for 10 mV on vdd, the emitters by 0.54 mV and outp − outn by 0.40 mV, which moves a −20 dBm reading by 0.26 to 0.32 dB over the corners (slow_cold at worst) and by up to 0.40 dB at the AC run's peak near 5 MHz (slow_hot, 568 µV); the 0.5 dB supply_rejection row holds.
+Matching the time constants by shrinking b2's bypass to 1.2 or 1.4 pF cut the 10 MHz ripple to 89 to 173 µV over the corners, but left 121 to 182 µV at 1 MHz and raised 100 kHz from 6 to 13 µV to 25 to 40 µV, so another path takes over and the change was not kept.
+A capacitor from vbb to vss puts a pole on the divider's 21.6 kΩ and works at every corner: 20 pF (a cap_cmim about 115 µm square) cut the worst of the three frequencies to 76 µV (0.052 dB, slow_cold, 10 MHz) and the AC peak to 124 µV (0.086 dB, slow_hot), and 40 pF to 54 µV and 86 µV.
+These figures come from AC runs of a scratch copy of the supply bench's deck with the base network edited, at the four corners, outside the repository; the base network on this branch is unchanged.

@@ -1,5 +1,6 @@
 """Bench figures from a run folder."""
 
+import math
 import os
 import re
 import sys
@@ -61,6 +62,7 @@ def series(values, prefix, names):
     return np.array(needed(values, *(f"{prefix}{name}" for name in names)))
 
 
+TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)", re.M)
 CPU = re.compile(r"^\s*(Transient analysis time|Transient timepoints)\s*=\s*(\S+)", re.M)
 
 
@@ -215,9 +217,140 @@ def startup(folder, tolerance_v=1e-3, common_tolerance_v=10e-3, final_window_s=2
     return {"settle_us": 1e6 * max(0.0, settled - time[ramped[0]])} | figures
 
 
+# supply ripple, as benches/supply.sp drives it
+RIPPLE_V = 10e-3
+RIPPLE_HZ = {"100k": 1e5, "1m": 1e6, "10m": 1e7}
+RIPPLE_START_S = 200e-9
+RIPPLE_SETTLE_S = 2e-6
+RIPPLE_WINDOW_S = 1e-6
+RIPPLE_READING_DBM = -20.0
+# the driven ripple on vdd, and the agreement of the two halves of the window and of the transient with the ac run
+RIPPLE_DRIVE_SHARE = 0.01
+RIPPLE_SETTLED_SHARE = 0.02
+RIPPLE_AC_SHARE = 0.05
+RIPPLE_FLOOR_V = 0.1e-6
+TONE_POINTS_A_PERIOD = 16
+
+
+def ripple_stop(frequency):
+    """End of a ripple run: the onset, its settling, then two windows of whole periods, each at least 1 us."""
+    periods = max(1, math.ceil(RIPPLE_WINDOW_S * frequency - 1e-9))
+    return RIPPLE_START_S + RIPPLE_SETTLE_S + 2 * periods / frequency
+
+
+def tone(time, signal, frequency, start, stop):
+    """Amplitude of the sine at frequency and the mean level over start..stop, a whole number of its periods.
+
+    A least-squares fit of a level, a linear drift and the sine, so that a slow settling of the level does not leak
+    into the amplitude."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    periods = (stop - start) * frequency
+    if not frequency > 0 or periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-6:
+        raise MeasurementError(f"{start:.4g} to {stop:.4g} s is not a whole number of periods of {frequency:.4g} Hz")
+    inside = (time >= start - 1e-12 * stop) & (time <= stop + 1e-12 * stop)
+    if np.count_nonzero(inside) < TONE_POINTS_A_PERIOD * round(periods):
+        raise MeasurementError(f"fewer than {TONE_POINTS_A_PERIOD} points a period from {start:.4g} to {stop:.4g} s")
+    if not np.all(np.isfinite(signal[inside])):
+        raise MeasurementError("the signal holds a value that is not finite")
+    middle = (start + stop) / 2
+    phase = 2 * np.pi * frequency * time[inside]
+    basis = np.column_stack([np.ones_like(phase), time[inside] - middle, np.cos(phase), np.sin(phase)])
+    (level, _, cosine, sine), *_ = np.linalg.lstsq(basis, signal[inside], rcond=None)
+    return float(np.hypot(cosine, sine)), float(level)
+
+
+def settled_ripple(time, supply, difference, frequency, start, stop):
+    """Amplitude and mean of the ripple on difference over start..stop, with vdd's own ripple checked and both
+    halves of the window agreeing."""
+    drive, _ = tone(time, supply, frequency, start, stop)
+    if abs(drive - RIPPLE_V) > RIPPLE_DRIVE_SHARE * RIPPLE_V:
+        raise MeasurementError(f"vdd carries {drive:.4g} V of ripple at {frequency:.4g} Hz, not {RIPPLE_V:g} V")
+    middle = (start + stop) / 2
+    early, _ = tone(time, difference, frequency, start, middle)
+    late, _ = tone(time, difference, frequency, middle, stop)
+    if abs(late - early) > RIPPLE_SETTLED_SHARE * late + RIPPLE_FLOOR_V:
+        raise MeasurementError(f"the output's ripple at {frequency:.4g} Hz is still settling: {early:.4g} V in the "
+                               f"first half of the window, {late:.4g} V in the second")
+    return tone(time, difference, frequency, start, stop)
+
+
+def ripple(plot, frequency):
+    """Amplitude of the ripple on outp - outn, and the shift of its mean from the quiet level, in volts."""
+    time = plot["time"]
+    supply = plot["v(vdd)"]
+    difference = plot["v(outp)"] - plot["v(outn)"]
+    quiet = time <= RIPPLE_START_S
+    if np.count_nonzero(quiet) < 2:
+        raise MeasurementError("no points before the ripple starts")
+    if np.ptp(supply[quiet]) > RIPPLE_DRIVE_SHARE * RIPPLE_V:
+        raise MeasurementError(f"vdd moves by {np.ptp(supply[quiet]):.4g} V before the ripple starts")
+    amplitude, level = settled_ripple(time, supply, difference, frequency, RIPPLE_START_S + RIPPLE_SETTLE_S,
+                                      ripple_stop(frequency))
+    return amplitude, level - float(np.mean(difference[quiet]))
+
+
+def small_signal(plot, frequency):
+    """|outp - outn| per volt on vdd at frequency, from the ac run."""
+    frequencies = np.real(plot["frequency"])
+    index = np.flatnonzero(np.abs(frequencies / frequency - 1) < 1e-6)
+    if index.size != 1:
+        raise MeasurementError(f"the ac run has no point at {frequency:.4g} Hz")
+    return float(np.abs(plot["v(outp)"][index[0]] - plot["v(outn)"][index[0]]))
+
+
+def reading_move(fitted, amplitude, shift=0.0, dbm=RIPPLE_READING_DBM):
+    """Largest move in dB of a reading of dbm, through the law, when the output moves by shift +- amplitude."""
+    if not amplitude >= 0:
+        raise MeasurementError(f"a ripple amplitude of {amplitude:.4g} V")
+    level = float(fitted.volts(dbm))
+    readings = fitted.dbm([level + shift + amplitude, level + shift - amplitude])
+    return float(np.max(np.abs(readings - dbm)))
+
+
+def supply(folder):
+    text, values = run_log(folder)
+    operating_point(*needed(values, "vdd_v", "common_v", "nsink_v", "e1_v", "e2_v"))
+    fitted = law.read(LAW_FILE)
+    sweep = rawfile.read_plot(folder / "supply_ac.raw", "ac")
+    gains = np.abs(sweep["v(outp)"] - sweep["v(outn)"])
+    peak = int(np.argmax(gains))
+
+    figures = {}
+    for name, frequency in RIPPLE_HZ.items():
+        plot = rawfile.read_plot(folder / f"supply_{name}.raw", "tran", stop=ripple_stop(frequency))
+        amplitude, shift = ripple(plot, frequency)
+        expected = RIPPLE_V * small_signal(sweep, frequency)
+        if abs(amplitude - expected) > RIPPLE_AC_SHARE * expected + RIPPLE_FLOOR_V:
+            raise MeasurementError(f"the transient's ripple at {frequency:.4g} Hz, {amplitude:.4g} V, is not the "
+                                   f"ac run's {expected:.4g} V")
+        figures[f"ripple_{name}_uv"] = 1e6 * amplitude
+        figures[f"shift_{name}_uv"] = 1e6 * shift
+        figures[f"ac_{name}_uv"] = 1e6 * expected
+        figures[f"move_{name}_db"] = reading_move(fitted, amplitude, shift)
+    figures["worst_db"] = max(figures[f"move_{name}_db"] for name in RIPPLE_HZ)
+    figures["ac_peak_uv"] = 1e6 * RIPPLE_V * float(gains[peak])
+    figures["ac_peak_mhz"] = 1e-6 * float(np.real(sweep["frequency"][peak]))
+    figures["transient_s"] = sum(float(seconds) for seconds in TRANSIENT_TIME.findall(text))
+    return figures
+
+
+def supply_carrier(folder):
+    text, values = run_log(folder)
+    stop, start, frequency = needed(values, "stop_s", "start_s", "ripple_hz")
+    plot = rawfile.read_plot(folder / "supply_carrier.raw", "tran", stop=stop)
+    difference = plot["v(outp)"] - plot["v(outn)"]
+    amplitude, level = settled_ripple(plot["time"], plot["v(vdd)"], difference, frequency, start, stop)
+    fitted = law.read(LAW_FILE)
+    reading = float(fitted.dbm(level))
+    return {"ripple_uv": 1e6 * amplitude, "level_mv": 1e3 * level, "reading_dbm": reading,
+            "move_db": reading_move(fitted, amplitude, dbm=reading)} | cpu(text)
+
+
 BENCHES = {
     "detect": detect, "flat": flat, "s11": match, "offset": offset,
-    "loops": loops, "power": power, "startup": startup,
+    "loops": loops, "power": power, "startup": startup, "supply": supply,
+    "supply_carrier": supply_carrier,
 }
 
 

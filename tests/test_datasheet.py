@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import datasheet  # noqa: E402
 from datasheet import DatasheetError  # noqa: E402
+from test_supply import AMPLITUDES, supply_folder  # noqa: E402
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 # input-referred errors of the six detect levels; their worst magnitudes are the case's conformance figures
@@ -26,6 +27,8 @@ DETECT_ERRORS = {
 FLAT_DBM = {"typical": [-10.4, -10.0, -10.2], "slow_cold": [-10.9, -10.6, -11.3], "fast_hot": [-9.6, -10.1, -9.4]}
 PORT_OHMS = {"typical": 75.0, "slow_cold": 100.0, "fast_hot": 60.0}
 RUSAGE = "Transient analysis time = 12.5\nTransient timepoints = 2500\n"
+# supply ripple on outp - outn at each corner, as a share of the supply bench tests' amplitudes
+SUPPLY_SCALE = {"typical": 1.0, "slow_cold": 1.125, "fast_hot": 0.95}
 
 
 def write_raw(path, plotname, vectors, complex_plot=False):
@@ -73,6 +76,10 @@ def write_runs(signoff, fitted):
             values |= {f"out{frequency}": level, f"early{frequency}": level, f"late{frequency}": level}
         write_log(folder, values)
         transient(folder / "flat.raw", 2e-7)
+
+        folder = bench / "supply" / corner
+        folder.parent.mkdir(parents=True, exist_ok=True)
+        supply_folder(folder, amplitudes={name: SUPPLY_SCALE[corner] * value for name, value in AMPLITUDES.items()})
 
         # a resistive port, driven by 1 mA into it
         folder = bench / "s11" / corner
@@ -426,3 +433,38 @@ def test_a_missing_reference_fails(case, capsys):
     (case / "doc" / "reference.csv").unlink()
     assert generate(case) == 1
     assert "no reference; make reference writes it" in capsys.readouterr().err
+
+
+# supply rejection
+
+def test_supply_table_gives_each_corner_its_ripple(case):
+    assert generate(case) == 0
+    text = (case / "doc" / "datasheet.rst").read_text()
+    section = text.split("Supply rejection\n----------------\n")[1].split("Simulation uncertainty")[0]
+    assert "   * - 10 MHz\n     - amplitude of outp − outn (µV)\n     - 400.0\n     - 450.0\n     - 380.0\n" in section
+    assert "   * - 10 kHz to 100 MHz\n     - largest amplitude in the AC run (µV)\n     - 480.0 at 5.012 MHz\n" in section
+    found = datasheet.supply_results(case / "run", CORNERS)
+    assert found["slow_cold"]["move_10m_db"] > found["typical"]["move_10m_db"] > found["fast_hot"]["move_10m_db"]
+    assert (f"   * - 10 MHz\n     - move of a -20 dBm reading (dB)\n     - "
+            f"{datasheet.figure_text(found['typical']['move_10m_db'])}\n") in section
+    assert "reads 410.0 µV and 0.290 dB, against 400.0 µV and 0.280 dB at zero RF" in section
+    assert "(make supply_carrier at 0123abc, typical)" in section
+
+
+def test_missing_supply_run_fails(case, capsys):
+    shutil.rmtree(case / "run" / "sigil_watch" / "spec" / "supply" / "fast_hot")
+    assert generate(case) == 1
+    assert "supply/fast_hot: no such run folder" in capsys.readouterr().err
+
+
+def test_missing_or_garbled_carrier_check_fails(case, capsys):
+    path = case / "doc" / "supply_carrier.txt"
+    path.write_text(path.read_text().replace("move_db = 0.29", "move_db = failed"))
+    assert generate(case) == 1
+    assert "supply_carrier.txt: the measure move_db failed" in capsys.readouterr().err
+    path.write_text(path.read_text().replace("move_db = failed\n", ""))
+    assert generate(case) == 1
+    assert "supply_carrier.txt: no move_db" in capsys.readouterr().err
+    path.unlink()
+    assert generate(case) == 1
+    assert "supply_carrier.txt: No such file or directory" in capsys.readouterr().err

@@ -106,6 +106,19 @@ def test_model_runs_the_model_bench_at_the_corner(calls):
     assert calls[0]["benches"] == ["model"] and calls[0]["corner"] == "slow_cold" and calls[0]["at"] == {}
 
 
+@pytest.mark.parametrize("options", [["--corner", "slow_hot"], ["--vdd", "1.1"], ["--temp", "125"]])
+def test_supply_carrier_refuses_another_corner(calls, capsys, options):
+    assert sim.main(["supply_carrier", *options]) == 2
+    assert "typical alone" in capsys.readouterr().err
+    assert calls == []
+
+
+def test_supply_carrier_runs_beside_the_zero_rf_bench_at_typical(calls, tmp_path):
+    assert sim.main(["supply_carrier"]) == 1
+    assert calls[0]["benches"] == ["supply", "supply_carrier"] and calls[0]["corner"] == "typical"
+    assert calls[0]["at"] == {} and calls[0]["out"] == tmp_path / "build" / "sim" / "supply_carrier"
+
+
 def test_level_settings_reach_signoff_sim_and_name_the_folder(calls):
     sim.main(["level", "--corner", "slow_cold", "--temp", "125", "--pin", "-20", "--jobs", "1"])
     sim.main(["level", "--corner", "slow_cold", "--temp", "125", "--pin", "-10", "--jobs", "1"])

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""make sim, make s11 and make model: one bench at one locked corner through signoff sim."""
+"""make sim, make s11, make model and make supply_carrier: one bench at one locked corner through signoff sim."""
 
 import argparse
 import csv
 import shutil
+import subprocess
 import sys
 
 import runs
@@ -111,9 +112,32 @@ def model(corner, cores):
     print(f"  sweeps in                        {sweeps.relative_to(ROOT)}")
 
 
+SUPPLY_CARRIER = ROOT / "doc" / "supply_carrier.txt"
+
+
+def supply_carrier(cores):
+    """The supply bench's carrier check at typical beside the zero-RF bench, recorded for the datasheet."""
+    out = ROOT / "build" / "sim" / "supply_carrier"
+    print("supply_carrier at typical takes about 15 minutes", flush=True)
+    runs.sim(["supply", "supply_carrier"], out, "typical", cores=cores)
+    carrier = post.supply_carrier(out / "spec" / "supply_carrier" / "typical")
+    zero = post.supply(out / "spec" / "supply" / "typical")
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True).stdout.strip() or "an unknown commit"
+    figures = carrier | {"zero_rf_uv": zero["ripple_10m_uv"], "zero_rf_db": zero["move_10m_db"]}
+    lines = [f"# make supply_carrier at {commit}, typical"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
+    SUPPLY_CARRIER.write_text("\n".join(lines) + "\n")
+    print(f"supply_carrier at typical, 10 MHz ripple of {1e3 * post.RIPPLE_V:g} mV:")
+    print(f"  with the carrier, reading {carrier['reading_dbm']:.3f} dBm   {carrier['ripple_uv']:.2f} µV, "
+          f"{carrier['move_db']:.4f} dB")
+    print(f"  at zero RF                        {zero['ripple_10m_uv']:.2f} µV, {zero['move_10m_db']:.4f} dB at "
+          f"{post.RIPPLE_READING_DBM:g} dBm")
+    print(f"  written to                        {SUPPLY_CARRIER.relative_to(ROOT)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["level", "s11", "model"])
+    parser.add_argument("bench", choices=["level", "s11", "model", "supply_carrier"])
     parser.add_argument("--corner", default="typical", help="a locked corner: typical, slow_cold, fast_hot or slow_hot (fast for fast_hot)")
     parser.add_argument("--vdd", default="", help="supply in V; empty for the corner's")
     parser.add_argument("--temp", default="", help="temperature in C; empty for the corner's")
@@ -132,6 +156,8 @@ def main(argv=None):
         cores = runs.jobs(args.jobs)
         if args.bench == "model" and (vdd is not None or temp is not None):
             raise ArgumentError("the model bench runs at its corner's own supply and temperature")
+        if args.bench == "supply_carrier" and (corner != "typical" or vdd is not None or temp is not None):
+            raise ArgumentError("the supply carrier check runs at typical alone")
     except ArgumentError as error:
         print(f"sim: {error}", file=sys.stderr)
         return 2
@@ -141,6 +167,8 @@ def main(argv=None):
             level(corner, vdd, temp, pin, freq, cores)
         elif args.bench == "s11":
             s11(corner, vdd, temp, cores)
+        elif args.bench == "supply_carrier":
+            supply_carrier(cores)
         else:
             model(corner, cores)
     except (RunError, SigilError, OSError) as error:

@@ -77,6 +77,27 @@ The first two are circuit slips carried into the layout script, and the third an
 The fifth is a circuit slip in the sizing targets, C1 a decade low, which `make size layout` carries into the drawn core; it moves the envelope lag that the model bench fits from 20.4 to 29.7 ns to 278.0 to 293.2 ns over the four corners (the fault runs of the same sign-off).
 The oversized b1 landing fails pad_loss at every corner, 4.85 dB at slow_cold at worst; the empty via array under filter_1's plate takes the computed loop from 1.36 to 3.64 Ω and fails pad_loss_loop_spread at seven of its eight points, 4.01 dB at slow_cold at 1.3 times at worst.
 
+### Supply rejection
+
+The supply bench (benches/supply.sp) puts 10 mV of sine (amplitude) on vdd at 100 kHz, 1 MHz and 10 MHz on the whole detector with the extracted core, at zero RF and with the reference current from a clean supply.
+It fits the amplitude of outp − outn at the ripple's frequency over whole periods, 2 µs after the onset, and holds it to an AC run of the same circuit within 5%.
+A transient with the carrier over 100 kHz periods would take hours a corner, so the carrier is left out and the ripple is referred to the input through the law: the move is the largest change of the reading when the output of a −20 dBm reading moves by that amplitude either way.
+The project's supply_rejection row holds that move within 0.5 dB, a quarter of the conformance limit.
+The figures below come from `signoff sim signoff/sigil_watch.toml supply` at the four corners on the design of ab75d55 (the amplitude in µV, then the move in dB).
+
+| ripple | typical | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| 100 kHz | 8.79 µV, 0.006 dB | 6.10 µV, 0.004 dB | 12.67 µV, 0.009 dB | 7.74 µV, 0.005 dB |
+| 1 MHz | 194.3 µV, 0.134 dB | 190.2 µV, 0.131 dB | 205.1 µV, 0.142 dB | 204.8 µV, 0.141 dB |
+| 10 MHz | 404.5 µV, 0.283 dB | 455.5 µV, 0.320 dB | 377.4 µV, 0.263 dB | 427.1 µV, 0.298 dB |
+| AC peak, 10 kHz to 100 MHz | 486 µV at 5.0 MHz | 515 µV at 6.3 MHz | 496 µV at 5.0 MHz | 568 µV at 5.0 MHz |
+
+The row is met at every corner, 0.320 dB at worst (slow_cold, 10 MHz); the AC peak between the stated frequencies moves the reading by up to 0.40 dB (slow_hot).
+Once at typical, outside CI (`make supply_carrier`), a transient with −20 dBm at 77 GHz and the 10 MHz ripple read 408.0 µV and 0.286 dB at a reading of −19.99 dBm, against 404.5 µV and 0.283 dB at zero RF, so the zero-RF figure comes within 1% of the ripple and 0.003 dB of the move at the bottom of the range; that transient took 783 s.
+The ripple reaches the output because b1 and b2 filter vbb's ripple with time constants about 5.7 ns apart ("Design failures", section "Supply ripple through the base network").
+A 20 pF capacitor from vbb to vss in the base network cut the worst of the three frequencies to 76 µV (0.052 dB) and the AC peak to 124 µV (0.086 dB) on a scratch copy of the schematic; it is proposed for the base network and not made on this branch.
+The datasheet's generator (tools/datasheet.py) gives these figures in a section of their own from the sign-off run, with the carrier check from doc/supply_carrier.txt; doc/datasheet.rst itself was not generated again, because no whole sign-off has run with the supply bench yet.
+
 `make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gives the input-referred error budget:
 
 | item | figure |
@@ -118,6 +139,7 @@ A missing kit is named by the folder that PDK_ROOT gives.
 `make sim` prints the settings simulated, the carrier that the network sees and the one driven, the reading against the applied level, the output at zero RF and at the level, and the drift over the last fifth of the dwell.
 `make tables size` rebuilds the gm/ID tables and design/sizes.spice, `make layout` draws the core into build/gds/core.gds and writes its extracted netlists under build/extracted, `make law` refits the detector law into design/law.txt, `make s11 CORNER=fast_hot` runs the match, and `make budget` prints the input-referred error budget.
 `make reference JOBS=8` runs the reference outside CI, the level bench at each locked corner at 12 points a carrier cycle at −20, −10 and +5 dBm at 77 GHz and at −10 dBm at 72 and 82 GHz, at 24 and 48 points at −10 dBm and 77 GHz, and at 96 points there at typical to check convergence, and writes doc/reference.csv, which the datasheet compares with detect and flat; its 48-point runs take over half an hour each.
+`make supply_carrier` runs the supply bench's carrier check at typical outside CI, −20 dBm at 77 GHz with the 10 MHz ripple beside the zero-RF supply bench, and records both in doc/supply_carrier.txt for the datasheet.
 `make crossings` runs the short benches and the model bench outside CI at four corners of benches/crossings.toml that skew the passives against the transistors, and doc/crossings.rst gives their figures.
 `make osdi` compiles the Verilog-A model model/sigil_watch.va with OpenVAF into build/model/sigil_watch.osdi, and `make model CORNER=slow_cold` runs the model bench at one corner and copies its power sweep (−25 to +10 dBm in 1 dB steps), frequency sweep (72 to 82 GHz in 1 GHz steps) and fitted parameters to build/model/slow_cold.
 `make datasheet` writes doc/datasheet.rst and its plots under doc/plots from the last sign-off run in build/signoff and the core's GDS; SIGNOFF_DIR and GDS name another run, and `DATASHEET_OPTIONS=--no-model` leaves the model out of a run that has none.
@@ -137,7 +159,7 @@ A missing kit is named by the folder that PDK_ROOT gives.
 `signoff run signoff/sigil_core.toml` and `signoff run signoff/sigil_watch.toml` are the sign-off, and `make signoff` runs both after `make layout`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
-The same list holds, under keys with no colon, what is not built yet: the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, the temperature sweep, supply rejection, headroom, power-down, offset trim and the control logic.
+The same list holds, under keys with no colon, what is not built yet: the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, the temperature sweep, headroom, power-down, offset trim and the control logic.
 
 ## Simulation time
 
@@ -154,6 +176,8 @@ Before KLU and the 8-point step, in the clean-clone run of adf65f9 at three corn
 KLU was no slower at typical (a 20 ns level run took 45.2 s against 46.9) and makes slow_hot possible: with the default solver no level run there finished within signoff sim's 30 minutes, at 8.0 ms a timepoint, and KLU took a 20 ns level run at slow_hot from 80.6 to 42.2 s ("Design failures", section "Level runs at the slow hot corner past their time-out").
 The 8-point step takes two thirds of the 12-point timepoints, and detect and flat at 8 points read as close to the 48-point reference of `make reference` as at 12 (0.512 dB at worst against 0.512 on the design of 7ce3881), at every corner, though that reference is not converged; the datasheet's section "Simulation uncertainty" states the distance on the present design.
 flat is within the plan's 6 min at every corner in the run of ab75d55, by 0.1 s at slow_cold (359.9 s), so a loaded machine can take it over; detect is over its 10 min at every corner, and signoff/pending keeps it open ("Design failures", section "Detect over its CPU budget").
+
+The supply bench is an AC run and three short transients at zero RF: 17 s of transient at typical on an idle machine and 36 to 43 s a corner with the four corners and other simulations sharing it, 56 s for the four corners in all with `-j 4`.
 
 `make reference` runs outside CI: a 12-point level run took 6 to 9 minutes there, a 48-point one over half an hour, and its 96-point check at typical took 62 min (3729 s over 2.14 million timepoints).
 For the design of ab75d55, doc/reference.csv was rebuilt with `tools/sweep.py reference --read` from the reference's six sets of level runs, each run through tools/runs.py at that set's own settings, three sets side by side on 8 cores; the 96-point check took 77 min there (4605 s of transient).
