@@ -3,9 +3,10 @@
 .include ../design/sigil_watch.sp
 
 * The ripple is simulated at zero RF, with no carrier, so each frequency costs seconds and not the hours that a
-* carrier over 100 kHz periods would take. The post step refers the output's ripple to the input through the law's
-* slope at the -20 dBm reading; a carrier run at -20 dBm with the 10 MHz ripple (benches/supply_carrier.sp, outside
-* the sign-off) checks how close that comes.
+* carrier over 100 kHz periods would take. The post step fits the amplitude of outp - outn at the ripple's frequency
+* and refers it to the input through the law, as the move of a -20 dBm reading. A carrier run at -20 dBm with the
+* 10 MHz ripple (benches/supply_carrier.sp, make supply_carrier) read 408.0 uV at typical against 404.5 uV here.
+* The reference current comes from a clean supply, so the figures are the detector's own.
 .param vdd=1.2
 .param ripple=10m
 .param ripple_hz=1e5
