@@ -31,10 +31,6 @@ Xc1_2 e2 x2 cap_cmim w={core_c1_w} l={core_c1_l} ; r1 c1 equals r2 cf at 27 c
 Xcf_1 x1 outn cap_cmim w={core_cf_w} l={core_cf_l} ; flat feedback with c1
 Xcf_2 x2 outp cap_cmim w={core_cf_w} l={core_cf_l} ; flat feedback with c1
 
-* emitter bypass
-Xbypass_1 e1 vss cap_cmim w={core_bypass_1_w} l={core_bypass_1_l} ; rf ground for e1 beside filter_1
-Xbypass_2 e2 vss cap_cmim w={core_bypass_2_w} l={core_bypass_2_l} ; three times bypass_1
-
 * e2 balance
 * Both outputs feed e2 through r1 plus r2 each, so e2 takes three times the feedback current of e1 and both sinks lose the same fraction at zero RF.
 Xbalance_p1 e2 balance_p vss rhigh w={core_r1_w} l={core_r1_l} b={core_r1_b} ; matches r1

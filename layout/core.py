@@ -849,10 +849,9 @@ def draw_network(drawing, sizes):
     def capacitor(name):
         return drawing.pcell("cmim", w=sizes[name + "_w"], l=sizes[name + "_l"])
 
-    capacitors = [(capacitor("core_bypass_1"), "e1", "vss"), (capacitor("cmfb_sense_cap"), "sense", "outn"),
-                  (capacitor("core_cf"), "x1", "outn"), (capacitor("core_c1"), "e1", "x1"),
-                  (capacitor("core_c1"), "e2", "x2"), (capacitor("core_cf"), "x2", "outp"),
-                  (capacitor("cmfb_sense_cap"), "sense", "outp"), (capacitor("core_bypass_2"), "e2", "vss")]
+    capacitors = [(capacitor("cmfb_sense_cap"), "sense", "outn"), (capacitor("core_cf"), "x1", "outn"),
+                  (capacitor("core_c1"), "e1", "x1"), (capacitor("core_c1"), "e2", "x2"),
+                  (capacitor("core_cf"), "x2", "outp"), (capacitor("cmfb_sense_cap"), "sense", "outp")]
     capacitor_space = 2.0
 
     # outline
