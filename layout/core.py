@@ -834,8 +834,7 @@ def draw_network(drawing, sizes):
              ("core_r2", "outn", "x1"), ("core_r2", "outp", "x2"), ("core_r1", "e2", "balance_p"),
              ("core_r1", "e2", "balance_n"), ("core_r2", "balance_n", "outn"), ("core_r2", "balance_p", "outp"),
              ("core_r1", "vss", "vss")]
-    kinds = {"core_r1": "rhigh", "core_r2": "rppd"}
-    units = [resistor(kinds[name], name) for name, _, _ in array]
+    units = [resistor("rppd", name) for name, _, _ in array]
     pitch = max(unit.dbbox().width() for unit in units) + 0.62
     for index, (unit, (_, left, right)) in enumerate(zip(units, array)):
         row.append((unit, 0, True, 1.0 if index == 0 else pitch - unit.dbbox().width(), (left, right)))
@@ -882,7 +881,7 @@ def draw_network(drawing, sizes):
             box(cell, "m1", left.center().x, max(left.bottom, right.bottom), right.center().x, min(left.top, right.top))
 
     # stubs to the tracks, the rail and local pins
-    local, rail_stubs = {}, []
+    local = {}
     for net, terminal, _ in ends:
         x, y = _network_snap(terminal.center().x), _network_snap(terminal.center().y)
         if net in tracks and y > top_y - 3:
@@ -891,7 +890,6 @@ def draw_network(drawing, sizes):
             taps.setdefault(net, []).append(x)
         elif net == "vss":
             wire(cell, "m1", [(x, y), (x, rail_y)], stub_width)
-            rail_stubs.append(x)
         elif net not in tracks + internal:
             local.setdefault(net, []).append((x, y))
     for net, points in local.items():
@@ -933,11 +931,7 @@ def draw_network(drawing, sizes):
     box(cell, "m1", 0.25, rail_y - 0.25, width - 0.25, rail_y + 0.25)
     ties = int((width - 4.0) // 10.0)
     for index in range(ties + 1):
-        x = _network_snap(2.0 + index * (width - 4.0) / ties)
-        # a tie that would leave a notch against a stub to the rail moves clear of it
-        while any(abs(x - stub) < 0.9 for stub in rail_stubs):
-            x += 0.5
-        place(cell, drawing.fixed("ptap1"), x - 0.39, rail_y - 0.39)
+        place(cell, drawing.fixed("ptap1"), _network_snap(2.0 + index * (width - 4.0) / ties) - 0.39, rail_y - 0.39)
     for x in (0.5, width - 0.5):
         wire(cell, "m1", [(x, rail_y), (x, track_y["vss"])], stub_width)
         via_stack(cell, x, track_y["vss"], "m1", "m2")
