@@ -456,6 +456,26 @@ On the retuned input network, detect at slow_hot read −2.653 dB at −20 dBm a
 pad_loss now reads 0.745 dB at typical and 1.659 dB at slow_hot, 0.91 dB apart, where the network before read 0.43 and 0.88 dB, 0.45 dB apart: on the computed loop the network has less junction voltage to spare at the slow corners, and what the slow corners lose against typical comes through the law almost whole at −20 dBm.
 No fix is in this change: the rows on the loop spread hold, conformance at slow_hot stays in signoff/pending with its new figure, and holding the responsivity over temperature and corners is the next work on the circuit.
 
+Responsivity tilt through the gain stage
+----------------------------------------
+
+Each attempt below made R1 (and the balance resistors that match it) of rhigh, whose resistance falls about 2300 ppm/K, against the rppd of R2, so that the gain rises with temperature against the square law's 1/VT; rhigh's low sheet at res bcs raises the gain further at the slow corners, which read lowest.
+The gain stage's gain is flat in frequency only while R1·C1 equals R2·Cf, and C1 and Cf must stay large against the input pair's gate capacitance, about 2.3 pF for its weak inversion and the area that the offset asks: with C1 and Cf at 0.2 pF the differential loop crosses over at 5 to 7 MHz.
+Away from 27 °C the gain therefore starts at the capacitor ratio, 1, and settles to the resistor ratio within R2·Cf, and detect reads each level 64 to 80 ns after its step.
+
+1. R1 of 60 kΩ rppd and 240 kΩ rhigh in series, C1 and Cf at 1 pF (schematic, a step of current into e1 at slow_hot): the gain settled at 1.23 against 0.96 with R1 of rppd, but the output stood at 78% of its move at 72 ns and 89% at 250 ns, with R2·Cf at 0.3 µs.
+2. C1 and Cf at 0.2 pF, with R1 78% and 90% rhigh, and all rhigh at 0.15 pF (schematic, detect at slow_hot and fast_hot against the same schematic with R1 of rppd): slow_hot gained 0.74, 0.87 and 1.15 dB at −20 dBm and 1.86, 2.16 and 2.63 dB at +5 dBm, fast_hot 0.07 to 0.13 dB and 0.56 to 0.83 dB.
+   At 0.1 pF the differential phase margin fell to 54 to 60°, and with R1 and R2 at 100 to 200 kΩ the output overshot by 3 to 12% at 72 to 100 ns even at typical with no tilt, because the heavier load took the DC gain to 0.93 to 0.96 while the capacitor ratio held the high-frequency gain at 1.
+3. R1 all rhigh at 0.5 µm, C1 and Cf at 0.2 pF, drawn and extracted (fbaff82, `signoff run signoff/sigil_watch.toml --only =spec`): conformance read 1.778 dB at slow_hot (−1.778 dB at −20 dBm, +0.772 dB at +5 dBm), and 0.210, 0.640 and 0.839 dB at typical, slow_cold and fast_hot.
+   The offset rose to 4.82 mV (3σ of 30) and 5.27 mV over 100, because the narrow rhigh's mismatch acts on the 0.1 V that R1 and R2 carry at zero RF, and pad_loss_loop_spread to 2.047 dB at slow_cold, because C1 at 0.2 pF no longer gave e1 the RF ground that 1 pF gave.
+4. rhigh at 2 µm, with 0.5 and 1.5 pF bypass capacitors on e1 and e2 (a7d05f7, the same command): the offset came back to 3.62 mV and pad_loss_loop_spread to 1.98 dB, and conformance read 1.864 dB at slow_hot against the law of ab75d55, with typical at +0.35 dB at +5 dBm.
+   The envelope lag that the model bench fits rose to 57.8 ns at slow_hot against its row's 50 ns, and the model bench's transient operating point failed at fast_hot.
+   detect's reading at −20 dBm at slow_hot took a gain of 1.09 from the emitters within its dwell, where the settled gain is about 1.4; the level bench, whose dwell is 250 ns, read +0.07, +0.71 and +1.80 dB at −20, −10 and +5 dBm at typical and 125 °C, over the ±1 dB aim at the top, and still drifted 0.5 to 1% over the last fifth of its dwell at 27 and 125 °C (`tools/sweep.py temperature --temps=27` and `--temps=125`).
+
+A search of the input network alone for the smallest worst conformance over the corners, with S11 within −10 dB at the computed loop and −9.6 dB at 0.7 and 1.3 times it and pad_loss within 1.95 dB, on the network model of the section "Pad loss over its aim at the slow corners", found 2.64 dB at best, against 2.65 dB now: at every tuning that holds the match, the junction voltage follows b1's capacitance and rsil's sheet.
+Every change above was taken back, and the design is that of ab75d55.
+A gain stage whose gain tilts with temperature and still settles within detect's dwell needs a smaller input capacitance than the input pair's offset allows, or a capacitor that tilts as rhigh does; conformance at slow_hot stays in signoff/pending with its figure of 2.653 dB.
+
 Supply ripple read low from its onset
 -------------------------------------
 
@@ -470,4 +490,4 @@ Ripple on vdd reaches both bases through the divider, and b1 (20 kΩ, with the c
 At 10 MHz the bases then differ by 0.59 mV for 10 mV on vdd, the emitters by 0.54 mV and outp − outn by 0.40 mV, which moves a −20 dBm reading by 0.26 to 0.32 dB over the corners (slow_cold at worst) and by up to 0.40 dB at the AC run's peak near 5 MHz (slow_hot, 568 µV); the 0.5 dB supply_rejection row holds.
 Matching the time constants by shrinking b2's bypass to 1.2 or 1.4 pF cut the 10 MHz ripple to 89 to 173 µV over the corners, but left 121 to 182 µV at 1 MHz and raised 100 kHz from 6 to 13 µV to 25 to 40 µV, so another path takes over and the change was not kept.
 A capacitor from vbb to vss puts a pole on the divider's 21.6 kΩ and works at every corner: 20 pF (a cap_cmim about 115 µm square) cut the worst of the three frequencies to 76 µV (0.052 dB, slow_cold, 10 MHz) and the AC peak to 124 µV (0.086 dB, slow_hot), and 40 pF to 54 µV and 86 µV.
-These figures come from AC runs of a scratch copy of the supply bench's deck with the base network edited, at the four corners, outside the repository; the base network on this branch is unchanged.
+These figures come from AC runs of a scratch copy of the supply bench's deck with the base network edited, at the four corners, outside the repository; the base network is unchanged, because the row holds without the capacitor.

@@ -95,7 +95,7 @@ The figures below come from `signoff sim signoff/sigil_watch.toml supply` at the
 The row is met at every corner, 0.320 dB at worst (slow_cold, 10 MHz); the AC peak between the stated frequencies moves the reading by up to 0.40 dB (slow_hot).
 Once at typical, outside CI (`make supply_carrier`), a transient with −20 dBm at 77 GHz and the 10 MHz ripple read 408.0 µV and 0.286 dB at a reading of −19.99 dBm, against 404.5 µV and 0.283 dB at zero RF, so the zero-RF figure comes within 1% of the ripple and 0.003 dB of the move at the bottom of the range; that transient took 691 s (doc/supply_carrier.txt).
 The ripple reaches the output because b1 and b2 filter vbb's ripple with time constants about 5.7 ns apart ("Design failures", section "Supply ripple through the base network").
-A 20 pF capacitor from vbb to vss in the base network cut the worst of the three frequencies to 76 µV (0.052 dB) and the AC peak to 124 µV (0.086 dB) on a scratch copy of the schematic; it is proposed for the base network and not made on this branch.
+A 20 pF capacitor from vbb to vss in the base network cut the worst of the three frequencies to 76 µV (0.052 dB) and the AC peak to 124 µV (0.086 dB) on a scratch copy of the schematic; the base network has no such capacitor, because the row holds without it.
 The datasheet's generator (tools/datasheet.py) gives these figures in a section of their own from the sign-off run, with the carrier check from doc/supply_carrier.txt; doc/datasheet.rst itself was not generated again, because no whole sign-off has run with the supply bench yet.
 
 The last budget (the level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gave this input-referred error budget:
