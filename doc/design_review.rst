@@ -167,4 +167,4 @@ Figures name the run that made them.
      - high
      - The lock gained slow_hot, which every make target accepts by name; every transient bench runs with `.option klu`, which cut a 20 ns level run at slow_hot from 80.6 to 42.2 s (4.36 to 2.34 ms a timepoint).
      - Every row at slow_hot; conformance at slow_hot stands in signoff/pending.
-     - Open. conformance reads 2.653 dB at slow_hot, −2.653 dB at −20 dBm and −1.606 dB at +5 dBm; every other row is met there, with S11 −17.19 dB, pad_loss 1.659 dB, flatness 0.543 dB, pm_dm 87.3°, pm_cm 81.4°, startup 0.77 µs and the model 0.149 dB (.ci/run on a clean clone of ab75d55; 2.075 dB in that of 3d8e79a, before the return was drawn and the input network retuned). Holding the responsivity over temperature is the next work on the circuit.
+     - Open. conformance reads 2.653 dB at slow_hot, −2.653 dB at −20 dBm and −1.606 dB at +5 dBm; every other row is met there, with S11 −17.19 dB, pad_loss 1.659 dB, flatness 0.543 dB, pm_dm 87.3°, pm_cm 81.4°, startup 0.77 µs and the model 0.149 dB (.ci/run on a clean clone of ab75d55; 2.075 dB in that of 3d8e79a, before the return was drawn and the input network retuned). Four attempts to tilt the gain stage's gain over temperature with rhigh in R1 reached 1.778 dB at slow_hot on the extracted core, but each broke another row (the offset, pad_loss_loop_spread, or the model's envelope lag at 57.8 ns against 50 ns), because C1 and Cf hold the high-frequency gain while R1 tilts, and were taken back ("Design failures", section "Responsivity tilt through the gain stage"); a search of the input network alone found 2.64 dB at best.
