@@ -3,14 +3,16 @@
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, SigilError, errors, law, logcheck, rawfile, s11
+from . import MeasurementError, SigilError, errors, headroom as devices, law, logcheck, rawfile, s11
 
 ROOT = Path(__file__).resolve().parent.parent
 LAW_FILE = ROOT / "design" / "law.txt"
+DESIGN = ROOT / "design"
 DETECT_DBM = [-20, -15, -10, -5, 0, 5]
 FLAT_GHZ = [72, 77, 82]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -25,6 +27,11 @@ NSINK_MIN_V = 0.09
 NSINK_MAX_V = 0.6
 # below this the unit sinks leave saturation
 EMITTER_MIN_V = 0.1
+# +5 dBm lifts e1 over e2 by about 0.5 V; under this the carrier did not reach Q1
+RF_EMITTERS_MIN_V = 0.25
+# the output's move over the last tenth of the rf run, beyond which the margins are not final
+SETTLED_MV = 2.0
+UNIT_SINK = "rectifier.s"
 
 
 class Failed:
@@ -215,9 +222,67 @@ def startup(folder, tolerance_v=1e-3, common_tolerance_v=10e-3, final_window_s=2
     return {"settle_us": 1e6 * max(0.0, settled - time[ramped[0]])} | figures
 
 
+def sink_target_ua(targets=None):
+    """The unit sink current that design/targets/rectifier.toml sizes the sinks for."""
+    path = Path(targets or DESIGN / "targets") / "rectifier.toml"
+    try:
+        return float(tomllib.loads(path.read_text())["sink"]["id"])
+    except (OSError, KeyError, ValueError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path} gives no unit sink current: {error}") from None
+
+
+def saturation(folder, lowest=5):
+    """Figures of the show listings at zero rf and at the end of the rf run: the least vds - vdss of each, and the
+    unit sink currents."""
+    names = devices.CoreNames(DESIGN)
+    drawn = names.drawn(folder / "run.sp")
+    expected = sum(len(group) for group in names.by_nets.values())
+    expected_sinks = sum(len(group) for group in names.by_nets.values() if group[0].startswith(UNIT_SINK))
+    target = sink_target_ua()
+    figures, report, sinks = {}, [], []
+    for state in ("zero", "rf"):
+        listed = devices.read_show_file(folder / f"{state}.show")
+        core = {path: device for path, device in listed.items() if path.startswith(devices.CORE_PREFIX)}
+        if not core:
+            raise MeasurementError(f"{state}.show holds no MOS of the core")
+        if len(core) != expected:
+            raise MeasurementError(f"{state}.show lists {len(core)} MOS of the core, where the schematic has {expected}")
+        margins = []
+        for path, device in core.items():
+            group = names.name(path, drawn)
+            margins.append((device.margin, devices.label(group), path))
+            if group[0].startswith(UNIT_SINK):
+                sinks.append(1e6 * device.ids)
+        margins.sort()
+        figures[f"margin_{state}_mv"] = 1e3 * margins[0][0]
+        report += [f"{state}: {name} {1e3 * margin:.1f} mV ({path})" for margin, name, path in margins[:lowest]]
+    if len(sinks) != 2 * expected_sinks:
+        raise MeasurementError(f"found {len(sinks)} unit sinks over both states, not twice the schematic's {expected_sinks}")
+    figures["margin_mv"] = min(figures["margin_zero_mv"], figures["margin_rf_mv"])
+    figures["sink_min_ua"] = min(sinks)
+    figures["sink_max_ua"] = max(sinks)
+    figures["sink_error_pct"] = 100 * max(abs(current / target - 1) for current in sinks)
+    return figures, report
+
+
+def headroom(folder):
+    _, values = run_log(folder)
+    operating_point(*needed(values, "vdd_v", "common_v", "nsink_v", "e1_v", "e2_v"))
+    stop, output, emitters, early, late = needed(values, "stop_s", "output_v", "emitters_v", "early_v", "late_v")
+    rawfile.read(folder / "headroom.raw", 1, stop=stop)
+    if not emitters >= RF_EMITTERS_MIN_V:
+        raise MeasurementError(f"e1 - e2 reads {emitters:.4g} V at the end of the rf run, so the carrier did not reach Q1")
+    if not abs(late - early) <= SETTLED_MV * 1e-3:
+        raise MeasurementError(f"the output is still moving at the end of the rf run ({1e3 * (late - early):.3g} mV)")
+    figures, report = saturation(folder)
+    for line in report:
+        print(f"lowest margin at {line}")
+    return figures | {"output_v": output, "emitters_v": emitters, "drift_mv": 1e3 * (late - early)}
+
+
 BENCHES = {
     "detect": detect, "flat": flat, "s11": match, "offset": offset,
-    "loops": loops, "power": power, "startup": startup,
+    "loops": loops, "power": power, "startup": startup, "headroom": headroom,
 }
 
 
