@@ -6,8 +6,8 @@
 .param freq=77e9
 .param pin=5
 .param points=8
-* The outputs slew for about 60 ns from zero rf to +5 dbm and then settle on a time constant near 15 ns.
-.param dwell=120n
+* The outputs slew for about 60 ns from zero rf to +5 dbm and then settle on a time constant near 15 ns, slower at slow_hot.
+.param dwell=150n
 .param edge=1n
 
 * trapezoidal steps of an eighth of the carrier's cycle, the carrier prewarped for them, as in detect

@@ -3,15 +3,14 @@
 
 .subckt bias vdd vss iref nsink vcn vbp vcp
 
-* reference leg, gate on iref
-Xreference_cascode iref vcn reference vss sg13_lv_nmos w={bias_reference_cascode_w} l={bias_reference_cascode_l} ng={bias_reference_cascode_ng} ; fold cascode density
-Xreference reference iref vss vss sg13_lv_nmos w={bias_reference_w} l={bias_reference_l} ng={bias_reference_ng} ; gm/id 12, long for tracking
+* reference diode on iref
+* A cascode in this leg needs vgs of the reference above both saturation voltages, which it is not at fast_hot.
+Xreference iref iref vss vss sg13_lv_nmos w={bias_reference_w} l={bias_reference_l} ng={bias_reference_ng} ; diode, long for tracking
 
 * pmos reference
-Xpmos_feed_cascode vbp vcn pmos_feed vss sg13_lv_nmos w={bias_reference_cascode_w} l={bias_reference_cascode_l} ng={bias_reference_cascode_ng} ; same as the reference cascode
+Xpmos_feed_cascode vbp vcn pmos_feed vss sg13_lv_nmos w={bias_pmos_feed_cascode_w} l={bias_pmos_feed_cascode_l} ng={bias_pmos_feed_cascode_ng} ; fold cascode density
 Xpmos_feed pmos_feed iref vss vss sg13_lv_nmos w={bias_pmos_feed_w} l={bias_pmos_feed_l} ng={bias_pmos_feed_ng} ; 10 uA copy of the reference
-Xpmos_reference_cascode vbp vcp pmos_reference vdd sg13_lv_pmos w={bias_pmos_reference_cascode_w} l={bias_pmos_reference_cascode_l} ng={bias_pmos_reference_cascode_ng} ; top cascode density
-Xpmos_reference pmos_reference vbp vdd vdd sg13_lv_pmos w={bias_pmos_reference_w} l={bias_pmos_reference_l} ng={bias_pmos_reference_ng} ; gm/id 12, 1.25 uA fingers shared with tail and top sources
+Xpmos_reference vbp vbp vdd vdd sg13_lv_pmos w={bias_pmos_reference_w} l={bias_pmos_reference_l} ng={bias_pmos_reference_ng} ; diode, no cascode for the same reason as the nmos reference
 
 * cascode gates
 * Take the vcn current from the vcp diode, not from vbp, because vbp needs vcn to start.

@@ -650,13 +650,13 @@ def draw_amplifier(drawing, sizes):
         return _MosRow(name, level, [dummy, _MosUnit(kind, width, length, gates, drains), dummy], x, gap, True, sides)
 
     # fold sinks, bias references and the cmfb tail on iref
-    sinks = {"fold_n": "ota_fold_sink", "fold_p": "ota_fold_sink", "reference": "bias_reference",
+    sinks = {"fold_n": "ota_fold_sink", "fold_p": "ota_fold_sink", "iref": "bias_reference",
              "pmos_feed": "bias_pmos_feed", "cmfb_tail": "cmfb_error_tail", "vcp": "bias_pcascode_sink"}
     iref_rows = [
         ("N1", 1, alternate("vss", ["fold_n", "fold_p", "fold_p", "fold_n"]), "bottom"),
         ("N2", 2, alternate("vss", ["fold_p", "fold_n", "fold_n", "fold_p"]), "top"),
-        ("N3", 4, ["fold_n", "vss", "reference", "vss", "pmos_feed", "vss", "cmfb_tail", "vss", "fold_p"], "bottom"),
-        ("N4", 5, alternate("vss", ["reference", "pmos_feed", "cmfb_tail", "vcp"]), "top"),
+        ("N3", 4, ["fold_n", "vss", "iref", "vss", "pmos_feed", "vss", "cmfb_tail", "vss", "fold_p"], "bottom"),
+        ("N4", 5, alternate("vss", ["iref", "pmos_feed", "cmfb_tail", "vcp"]), "top"),
     ]
     rows = [array(name, level, "nmos", 1.0, drains, lambda drain: "iref", "vss", {"gate": side}, sinks, "vss")
             for name, level, drains, side in iref_rows]
@@ -664,13 +664,12 @@ def draw_amplifier(drawing, sizes):
 
     # tail, top sources and pmos references on vbp
     sources = {"top_n": "ota_top_source", "top_p": "ota_top_source", "ota_tail": "ota_tail",
-               "pmos_reference": "bias_pmos_reference", "sink_top": "bias_sink_source"}
+               "vbp": "bias_pmos_reference", "sink_top": "bias_sink_source"}
     tail = alternate("vdd", ["ota_tail"] * 7)
     vbp_rows = [
         ("PA", 9, ["top_n", "vdd", "top_p", "vdd"] * 3 + ["top_n", "vdd", "top_p"], "bottom"),
         ("PB", 10, tail, "top"),
-        ("PC", 12, alternate("vdd", ["ota_tail", "pmos_reference", "pmos_reference", "sink_top",
-                                     "pmos_reference", "pmos_reference", "ota_tail"]), "bottom"),
+        ("PC", 12, alternate("vdd", ["ota_tail", "vbp", "vbp", "sink_top", "vbp", "vbp", "ota_tail"]), "bottom"),
         ("PD", 13, tail, "top"),
     ]
     rows += [array(name, level, "pmos", 1.0, drains, lambda drain: "vbp", "vdd", {"gate": side}, sources, "vdd")
@@ -694,16 +693,15 @@ def draw_amplifier(drawing, sizes):
 
     # cascodes, cmfb error amplifier and bias diodes
     rows.append(_MosRow("S", 7, [
-        device("nmos", "bias_reference_cascode", ["vcn"], ["reference", "iref"]),
         device("nmos", "bias_ncascode_diode", ["vcn"], ["vss", "vcn"]),
-        device("nmos", "bias_reference_cascode", ["vcn"], ["pmos_feed", "vbp"]),
+        device("nmos", "bias_pmos_feed_cascode", ["vcn"], ["pmos_feed", "vbp"]),
         device("nmos", "ota_fold_cascode", ["vcn"], ["amp_n", "fold_n"]),
-        device("nmos", "ota_control_sink", ["cmc"], ["fold_n", "vss"]),
-        device("nmos", "cmfb_control_diode", ["cmc"], ["vss", "cmc"]),
-        device("nmos", "ota_control_sink", ["cmc"], ["vss", "fold_p"]),
+        device("nmos", "ota_control_sink", ["cmc"] * 2, ["fold_n", "vss", "fold_n"]),
+        device("nmos", "cmfb_control_diode", ["cmc"] * 2, ["vss", "cmc", "vss"]),
+        device("nmos", "ota_control_sink", ["cmc"] * 2, ["fold_p", "vss", "fold_p"]),
         device("nmos", "ota_fold_cascode", ["vcn"], ["fold_p", "amp_p"]),
-        device("nmos", "cmfb_error_pair", ["sense"] * 2, ["cmfb_tail", "load_sense", "cmfb_tail"]),
-        device("nmos", "cmfb_error_pair", ["vref"] * 2, ["cmfb_tail", "load_reference", "cmfb_tail"]),
+        device("nmos", "cmfb_error_pair", ["sense"] * 4, ["cmfb_tail", "load_sense"] * 2 + ["cmfb_tail"]),
+        device("nmos", "cmfb_error_pair", ["vref"] * 4, ["cmfb_tail", "load_reference"] * 2 + ["cmfb_tail"]),
         None,
         device("pmos", "cmfb_error_load", ["load_sense"], ["vdd", "load_sense"]),
         device("pmos", "cmfb_control_mirror", ["load_sense"], ["vdd", "cmc"]),
@@ -711,7 +709,6 @@ def draw_amplifier(drawing, sizes):
         device("pmos", "bias_pcascode_diode", ["vcp"], ["vdd", "vcn"]),
         device("pmos", "bias_pcascode_diode", ["vcp"], ["vcp", "vdd"]),
         device("pmos", "ota_top_cascode", ["vcp"] * 4, ["top_n", "amp_n"] * 2 + ["top_n"]),
-        device("pmos", "bias_pmos_reference_cascode", ["vcp"] * 6, ["pmos_reference", "vbp"] * 3 + ["pmos_reference"]),
         device("pmos", "ota_top_cascode", ["vcp"] * 4, ["top_p", "amp_p"] * 2 + ["top_p"]),
         device("pmos", "bias_sink_cascode", ["vcp"], ["sink_top", "nsink"]),
     ], 1.0, 0.8))
@@ -737,7 +734,7 @@ def draw_amplifier(drawing, sizes):
         ("ota_tail", ["PB", "PC", "PD", "IP1", "IP2"], round((left_end + middle) / 2, 2), None),
         ("vss", ["S"] + iref_stack, None, "bottom"),
         ("vss", iref_stack, right - 12.0, "bottom"),
-        ("iref", ["S", "N1", "N2", "N3", "N4"], None, "bottom"),
+        ("iref", ["N1", "N2", "N3", "N4"], None, "bottom"),
         ("ota_tail", pair_stack, None, None),
         ("vdd", ["S"] + vbp_stack, None, "top"),
         ("vdd", vbp_stack, 12.0, "top"),
@@ -752,7 +749,6 @@ def draw_amplifier(drawing, sizes):
         ("nsink", ["S"], None, "over"),
         ("fold_n", ["S"] + folds, None, None),
         ("fold_p", ["S"] + folds, None, None),
-        ("reference", ["S", "N3", "N4"], None, None),
         ("pmos_feed", ["S", "N3", "N4"], None, None),
         ("cmfb_tail", ["S", "N3", "N4"], None, None),
         ("vcp", ["S", "N4"], lambda row: min(row.points["bottom", "vcp"]), None),
@@ -760,7 +756,6 @@ def draw_amplifier(drawing, sizes):
         ("vbp", ["S", "PA", "PB", "PC", "PD"], lambda row: max(row.points["bottom", "vbp"]), None),
         ("top_n", ["S", "PA"], None, None),
         ("top_p", ["S", "PA"], None, None),
-        ("pmos_reference", ["S", "PC"], None, None),
         ("sink_top", ["S", "PC"], None, None),
         ("vcn", ["S"], None, None),
         ("cmc", ["S"], None, None),

@@ -255,7 +255,10 @@ def saturation(folder, lowest=5):
                 sinks.append(1e6 * device.ids)
         margins.sort()
         figures[f"margin_{state}_mv"] = 1e3 * margins[0][0]
-        report += [f"{state}: {name} {1e3 * margin:.1f} mV ({path})" for margin, name, path in margins[:lowest]]
+        named = {}
+        for margin, name, path in margins:
+            named.setdefault(name, (margin, path))
+        report += [f"{state}: {name} {1e3 * margin:.1f} mV ({path})" for name, (margin, path) in list(named.items())[:lowest]]
     if len(sinks) != 2 * expected_sinks:
         raise MeasurementError(f"found {len(sinks)} unit sinks over both states, not twice the schematic's {expected_sinks}")
     figures["margin_mv"] = min(figures["margin_zero_mv"], figures["margin_rf_mv"])

@@ -134,8 +134,8 @@ def test_drawn_names_follow_the_nets(design):
 
 def test_the_project_core_is_named():
     names = headroom.CoreNames(post.DESIGN)
-    key = ("sg13_lv_pmos", "vcp", frozenset({"xbias_pmos_reference", "vbp"}))
-    assert names.by_nets[key] == ["bias.pmos_reference_cascode"]
+    key = ("sg13_lv_nmos", "vcn", frozenset({"xbias_pmos_feed", "vbp"}))
+    assert names.by_nets[key] == ["bias.pmos_feed_cascode"]
     assert len(names.by_nets[("sg13_lv_nmos", "nsink", frozenset({"e1", "vss"}))]) == 16
     assert len(names.by_nets[("sg13_lv_nmos", "nsink", frozenset({"e2", "vss"}))]) == 48
     assert post.sink_target_ua() == pytest.approx(0.625)
