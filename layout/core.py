@@ -411,6 +411,9 @@ def draw_rectifier(drawing, sizes):
     box(cell, "m2", west_spine[0], track_low, west_spine[1], row_y[4] + width + 1.37)
     box(cell, "m2", east_spine[0], track_low, east_spine[1], bus_low[1])
     _rectifier_vias(cell, "via2", east_spine[0], bus_low[0], east_spine[1], bus_low[1])
+    # sinks longer than the array's pitch allows put the east spine past the e2 bus, which is carried on to it
+    if east_spine[1] > island[1]:
+        box(cell, "m3", island[1] - 1.0, bus_low[0], east_spine[1], bus_low[1])
 
     # e1 link from the sinks up gap 5 into the plane
     link_bottom = row_y[2] + width + 0.37
@@ -420,10 +423,15 @@ def draw_rectifier(drawing, sizes):
 
     # substrate ties of the sink array, joined to the hbt ring and to filter_2
     tie_low = row_y[0] - 1.98
+    # narrow sinks bring the rows closer than two ties and their pSD space, so such rows share a tie
+    tie_rows = [0]
+    for row in range(1, rows):
+        if row_y[row] - row_y[tie_rows[-1]] >= 0.84 + 0.31:
+            tie_rows.append(row)
     for x, corner in ((left_x - 1.3, 0), (right_x + 0.4, edge_x)):
         box(cell, "m1", x, tie_low, x + 0.9, tie_bottom)
         box(cell, "m1", min(x, corner - 0.25), tie_bottom - 0.3, max(x + 0.9, corner + 0.25), tie_bottom + 0.25)
-        for row in range(rows):
+        for row in tie_rows:
             place(cell, ptap, x + 0.02 if x < left_x else x + 0.1, row_y[row] + width / 2 - 0.39)
     for column in range(columns):
         x = left_x + column * pitch + length / 2 + 0.34
@@ -696,9 +704,9 @@ def draw_amplifier(drawing, sizes):
         device("nmos", "bias_ncascode_diode", ["vcn"], ["vss", "vcn"]),
         device("nmos", "bias_pmos_feed_cascode", ["vcn"], ["pmos_feed", "vbp"]),
         device("nmos", "ota_fold_cascode", ["vcn"], ["amp_n", "fold_n"]),
-        device("nmos", "ota_control_sink", ["cmc"] * 2, ["fold_n", "vss", "fold_n"]),
-        device("nmos", "cmfb_control_diode", ["cmc"] * 2, ["vss", "cmc", "vss"]),
-        device("nmos", "ota_control_sink", ["cmc"] * 2, ["fold_p", "vss", "fold_p"]),
+        device("nmos", "ota_control_sink", ["cmc"], ["fold_n", "vss"]),
+        device("nmos", "cmfb_control_diode", ["cmc"], ["vss", "cmc"]),
+        device("nmos", "ota_control_sink", ["cmc"], ["vss", "fold_p"]),
         device("nmos", "ota_fold_cascode", ["vcn"], ["fold_p", "amp_p"]),
         device("nmos", "cmfb_error_pair", ["sense"] * 4, ["cmfb_tail", "load_sense"] * 2 + ["cmfb_tail"]),
         device("nmos", "cmfb_error_pair", ["vref"] * 4, ["cmfb_tail", "load_reference"] * 2 + ["cmfb_tail"]),
