@@ -15,9 +15,9 @@ Xpmos_reference vbp vbp vdd vdd sg13_lv_pmos w={bias_pmos_reference_w} l={bias_p
 * cascode gates
 * Take the vcn current from the vcp diode, not from vbp, because vbp needs vcn to start.
 Xncascode_source vcn vcp vdd vdd sg13_lv_pmos w={bias_pcascode_diode_w} l={bias_pcascode_diode_l} ng={bias_pcascode_diode_ng} ; copy of the vcp diode
-Xncascode_diode vcn vcn vss vss sg13_lv_nmos w={bias_ncascode_diode_w} l={bias_ncascode_diode_l} ng={bias_ncascode_diode_ng} ; gm/id 6 sets vcn
+Xncascode_diode vcn vcn vss vss sg13_lv_nmos w={bias_ncascode_diode_w} l={bias_ncascode_diode_l} ng={bias_ncascode_diode_ng} ; gm/id 5.5 sets vcn, fold nodes 50 mV over the fold sinks' vdsat
 Xpcascode_sink vcp iref vss vss sg13_lv_nmos w={bias_pcascode_sink_w} l={bias_pcascode_sink_l} ng={bias_pcascode_sink_ng} ; 5 uA
-Xpcascode_diode vcp vcp vdd vdd sg13_lv_pmos w={bias_pcascode_diode_w} l={bias_pcascode_diode_l} ng={bias_pcascode_diode_ng} ; gm/id 6.3 sets vcp
+Xpcascode_diode vcp vcp vdd vdd sg13_lv_pmos w={bias_pcascode_diode_w} l={bias_pcascode_diode_l} ng={bias_pcascode_diode_ng} ; gm/id 5.8 sets vcp, top sources 50 mV over vdsat
 
 * rectifier sink gate
 Xsink_source sink_top vbp vdd vdd sg13_lv_pmos w={bias_sink_source_w} l={bias_sink_source_l} ng={bias_sink_source_ng} ; 2.5 uA

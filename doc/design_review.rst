@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reading the specification, the plan and the kit's model files and by hand calculation.
 A second review of the plan added S1 to S3, and a review of the first whole circuit added T1 to T7.
-A review of the signed-off detector found U1 to U8, and a run off the locked grid after it U9; this table holds U1, U2, U5, U7, U8's inductance part and U9, and U3, U4, U6 and the rest of U8 (the absolute maximum input, the one-sided error budget, the model's figures and the fixed-placement layout script) are open and not yet worked on.
+A review of the signed-off detector found U1 to U8, and a run off the locked grid after it U9; of that review's lesser findings, the saturation margins and the unit sink current are held here as U10; this table holds U1, U2, U5, U7, U8's inductance part, U9 and U10, and U3, U4, U6 and the rest of U8 (the absolute maximum input, the one-sided error budget, the model's figures and the fixed-placement layout script) are open and not yet worked on.
 The runs of a11c22f and earlier simulate the schematic with estimated wire loads, and later runs the extracted core; the README gives every sign-off row on the extracted core.
 Each finding is listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
 Figures name the run that made them.
@@ -168,3 +168,9 @@ Figures name the run that made them.
      - The lock gained slow_hot, which every make target accepts by name; every transient bench runs with `.option klu`, which cut a 20 ns level run at slow_hot from 80.6 to 42.2 s (4.36 to 2.34 ms a timepoint).
      - Every row at slow_hot; conformance at slow_hot stands in signoff/pending.
      - Open. conformance reads 2.653 dB at slow_hot, −2.653 dB at −20 dBm and −1.606 dB at +5 dBm; every other row is met there, with S11 −17.19 dB, pad_loss 1.659 dB, flatness 0.543 dB, pm_dm 87.3°, pm_cm 81.4°, startup 0.77 µs and the model 0.149 dB (.ci/run on a clean clone of ab75d55; 2.075 dB in that of 3d8e79a, before the return was drawn and the input network retuned). Holding the responsivity over temperature is the next work on the circuit.
+   * - U10
+     - Saturation margins at zero RF of 24 to 32 mV in the OTA's top sources, 12 to 24 mV in its control sinks and 8 to 18 mV in the bias's PMOS reference, the bias's reference cascode in triode at fast_hot, and unit sinks at 0.59 to 0.94 µA against 0.625 µA; no bench held either. The headroom bench, which takes vdsat from PSP's vdss, read 33.1 to 40.1 mV in the top sources, 18.4 to 21.8 mV in the control sinks and 33.8 to 36.9 mV in the PMOS reference at zero RF on the extracted core of 65c34e6.
+     - medium
+     - The headroom bench reads vds and vdsat (the PSP model's vdss) of every MOS of the extracted core with ngspice's show command, at zero RF and 150 ns after a step to +5 dBm at 77 GHz, and every unit sink's current; its post step names each device from its nets and the schematic. Both references are now plain diodes, because a low-voltage cascode reference needs its vgs above both saturation voltages; the mirrors on iref sit at gm/id 11, the vbp mirrors at 14, the control sinks and their diode at 12, the CMFB pair at 26, vcn and vcp 30 to 40 mV further from the rails, and the unit sinks at gm/id 11 and 3 µm ("Design failures", sections "Bias reference cascodes in triode" to "Saturation margin at +5 dBm out of reach").
+     - Project rows saturation_margin (at least 50 mV, at zero RF and at +5 dBm) and sink_current (within 20% of 0.625 µA) at every corner; tests/test_headroom.py.
+     - Partly met. On the extracted core of 65c34e6 the least margin read −36.1, 20.1, −176.4 and −129.0 mV at zero RF at typical, slow_cold, fast_hot and slow_hot, and the unit sinks 0.581 to 1.082 µA (73.2% off at worst); on that of ebafb0a the margin reads 63.8, 56.1, 51.8 and 52.8 mV at zero RF and 16.1, 31.4, −29.4 and −108.7 mV at +5 dBm, and the unit sinks 0.541 to 0.739 µA (18.2% off at worst, at fast_hot) (`signoff sim signoff/sigil_watch.toml headroom --corner typical,slow_cold,fast_hot,slow_hot --samples 0`). sink_current is met; saturation_margin is met at zero RF and missed at +5 dBm, in the OTA's output stack, and stands in signoff/pending. The rows that the change could move were run again on ebafb0a: pm_dm 86.7 to 87.9°, pm_cm 69.7 to 74.8° (76.6 to 81.4° in the clean-clone run of ab75d55), power 185.9 µW at typical (200.0), startup 0.91 to 1.26 µs, iref_headroom 0.692 V at worst, S11 −12.03 dB and pad_loss 1.911 dB at worst, and with the loop spread −10.89 dB and 1.992 dB; offset 3.55 mV over 30 samples and OFFSET100 mV over 100 (3.25 and 3.65 mV in the clean-clone run of ab75d55), where the schematic reads 2.99 mV over the same 30 seeds against 3.07 mV for the design of 9eef59a (`signoff sim signoff/sigil_watch.toml offset --corner typical --samples 30 --schematic`), so the design's offset is unchanged and the draws moved with the extracted netlist's new device order; `signoff run signoff/sigil_core.toml` passed, and the planted fault tests/faults/startup_dead_bias.patch, rebased on the new bias, still fails startup at every corner (settle_us failed, common mode 0.40 to 0.91 V). detect, flat, the model bench and the other four planted faults were not run on the new design, and the law was not refitted.

@@ -455,3 +455,59 @@ Conformance further off at the slow hot corner after the retune
 On the retuned input network, detect at slow_hot read −2.653 dB at −20 dBm and −1.606 dB at +5 dBm against the law refitted at typical, so conformance there went from 2.075 to 2.653 dB; the other three corners read 0.094, 0.925 and 0.580 dB (.ci/run on a clean clone of ab75d55, against 3d8e79a's).
 pad_loss now reads 0.745 dB at typical and 1.659 dB at slow_hot, 0.91 dB apart, where the network before read 0.43 and 0.88 dB, 0.45 dB apart: on the computed loop the network has less junction voltage to spare at the slow corners, and what the slow corners lose against typical comes through the law almost whole at −20 dBm.
 No fix is in this change: the rows on the loop spread hold, conformance at slow_hot stays in signoff/pending with its new figure, and holding the responsivity over temperature and corners is the next work on the circuit.
+
+Bias reference cascodes in triode
+---------------------------------
+
+The headroom bench found the reference leg's cascode in triode at every corner but slow_cold, 36 mV under its vdsat at typical and 176 mV under it at fast_hot, and the PMOS reference's cascode 22 mV under at fast_hot (`signoff sim signoff/sigil_watch.toml headroom --corner typical,slow_cold,fast_hot,slow_hot --samples 0`, extracted core of 65c34e6).
+Both references were low-voltage cascodes, with the reference's gate on the cascode's drain, so the cascode's vds is the reference's vgs less the reference's own vds.
+Both devices stay saturated only while that vgs exceeds the two saturation voltages and both margins, about 0.48 V at fast_hot, where the NMOS reference's vgs was 0.26 V.
+No sizing closes a gap of that size, so each reference is now a plain diode (the NMOS one on iref, the PMOS one on vbp) and the two cascodes are gone.
+The copies now sit at a lower vds than their diodes, which costs them 2 to 3% of current at 4 and 10 µm.
+
+Unit sink current off by up to 73%
+----------------------------------
+
+The unit sinks carried 0.737 to 1.082 µA at typical, fast_hot and slow_hot and 0.581 to 0.776 µA at slow_cold, against 0.625 µA (the run of 65c34e6 above).
+At gm/id 24 and 2 µm the sink's current rises with its drain voltage by drain-induced barrier lowering, and the relative rise grows with gm/id: the diodes sit at 0.12 to 0.31 V, the units at the emitters, from 0.22 V at slow_cold to 1.12 V on e1 at +5 dBm at fast_hot.
+The sinks are now 3 µm long at gm/id 11, which roughly halves that rise and keeps the product of gm/id and the mismatch of a unit, so their share of the offset, about where it was.
+The units then carry 0.541 to 0.739 µA, within 18.2% of 0.625 µA (the same command on the extracted core of ebafb0a), and the rectifier alone reads σ 0.71 mV over 30 samples against 0.69 mV before (`signoff sim signoff/sigil_watch.toml rectifier_offset --corner typical --samples 30`, schematic).
+
+Weak-inversion diodes under vdsat when hot
+------------------------------------------
+
+PSP's saturation voltage does not fall below about 4.2 kT/q in weak inversion, 0.107 V at 27 °C and 0.143 V at 125 °C (an operating point of sg13_lv_nmos, W = 10 µm, L = 2 µm, at ss).
+A diode-connected device keeps vds − vdsat = vgs − vdsat, so a diode in weak inversion at fast_hot, where vth is lowest, falls under its own vdsat: the sink diodes at gm/id 24 read −33 mV, and the CMFB control diode read 4.7 mV once it was taken to gm/id 16 for the control sinks' headroom (the run of 65c34e6, and the same bench on the sizes of ed701cb with the control sinks and their diode at gm/id 16).
+Every diode that sets a mirror now sits at gm/id 11, which leaves the mirror's copies a vdsat of about 0.18 V at typical: the reference and its copies (51.8 mV for the reference at fast_hot), the control sinks and their diode, and the unit sinks.
+The control diode at gm/id 12 read 64.3 mV at fast_hot in two fingers of 4.1 µm but 50.0 mV in one finger of 8.3 µm, so the narrow fingers' higher threshold had carried 14 mV of it, and the diode went to gm/id 11 when it was drawn in one finger (the next section).
+
+Wider control sinks pushed the cascode row's PMOS part off its ties
+-------------------------------------------------------------------
+
+At gm/id 16 the two control sinks and the control diode are 18.6 µm wide, and in four fingers of 6 µm length they widened the row of cascodes by about 57 µm, which moved its PMOS part clear of the vbp rows' well.
+That part's well had reached vdd only through the vbp well, so LVS found eight PMOS bodies on a net of their own (`make layout`, "port vdd lacks 8 sg13_lv_pmos body").
+In two fingers at gm/id 12 the row was still 18 µm wider than before, and DRC found a PMOS active area more than 20 µm from any well tie at its east end (LU.a, `signoff run signoff/sigil_core.toml` of ed701cb).
+The three devices are now drawn in one finger each, the row comes out narrower than before, and the sign-off of the core passes.
+
+Sink array lost filter_2's ground at 0.33 µm
+--------------------------------------------
+
+With the unit sinks at gm/id 10, 0.33 µm wide, `make layout` drew an array whose substrate ties no longer reached filter_2's bottom plate, and LVS found that plate on a net of its own ("port vss lacks 1 cap_cmim bottom plate").
+The array's rows and ties are placed from the sink width, and at 0.42 µm (gm/id 11) the connection holds.
+At 0.42 µm and 3 µm the array still failed DRC: rows 0.42 µm wide put their substrate ties 0.28 µm apart against the 0.31 µm pSD space, and the longer sinks put the array's east spine past the end of the e2 bus, which left its Via2s without Metal3 (pSD.b and M3.c1, `signoff run signoff/sigil_core.toml` of ed701cb).
+Rows closer than two ties now share one, and the e2 bus is carried on to the east spine where the array reaches past it.
+
+Headroom bench read the outputs while they slewed
+-------------------------------------------------
+
+In its first version the headroom bench stepped from zero RF to +5 dBm and read the devices 80 ns later, while the outputs still moved 4 to 8 mV over the last 8 ns at slow_cold, fast_hot and slow_hot: the OTA slews for about 60 ns over the 0.44 V step and then settles on about 15 ns.
+The bench now dwells 150 ns, and its post step fails a run whose output moves by more than 2 mV over the last tenth of the dwell (at most 0.66 mV in the run of ebafb0a).
+
+Saturation margin at +5 dBm out of reach
+----------------------------------------
+
+At +5 dBm the outputs stand 0.36 to 0.44 V apart about their common mode, so the low output holds a fold sink and a fold cascode and the high output a top source and a top cascode in what is left.
+With 50 mV over vdsat on each and vdsat no lower than 0.143 V at 125 °C, each stack needs 0.386 V, so at slow_hot (1.08 V) the outputs could stand at most 0.31 V apart; they stand 0.36 V apart, and the fold cascode there reads −109 mV.
+At the other corners the stacks would need their sinks and sources in deep weak inversion, while the diodes that set those gates must stay at gm/id 11 or 12 to keep their own margin at fast_hot (the section above); at typical the low output's stack then needs about 0.43 V against the 0.38 V that it has.
+The margin at +5 dBm therefore reads 16.1, 31.4, −29.4 and −108.7 mV at typical, slow_cold, fast_hot and slow_hot (the run of ebafb0a), always in the output stack, and the saturation_margin row stays open in signoff/pending.
+Within the blocks as named, the margin at +5 dBm needs a smaller output swing at the top of the range, which is the gain stage's resistors, or a folded cascode whose sink gates are not set by a diode of the same density.

@@ -77,6 +77,19 @@ The first two are circuit slips carried into the layout script, and the third an
 The fifth is a circuit slip in the sizing targets, C1 a decade low, which `make size layout` carries into the drawn core; it moves the envelope lag that the model bench fits from 20.4 to 29.7 ns to 278.0 to 293.2 ns over the four corners (the fault runs of the same sign-off).
 The oversized b1 landing fails pad_loss at every corner, 4.85 dB at slow_cold at worst; the empty via array under filter_1's plate takes the computed loop from 1.36 to 3.64 Ω and fails pad_loss_loop_spread at seven of its eight points, 4.01 dB at slow_cold at 1.3 times at worst.
 
+The headroom bench (benches/headroom.sp) reads vds and vdsat, the PSP model's vdss, of every MOS of the extracted core at zero RF and 150 ns after a step to +5 dBm at 77 GHz, and the current of every unit sink; every MOS of the core is meant to be saturated, so none is left out.
+Its two project rows are newer than the run above, and their figures come from `signoff sim signoff/sigil_watch.toml headroom --corner typical,slow_cold,fast_hot,slow_hot --samples 0` on the extracted core of ebafb0a, which also resized the bias, the OTA's mirrors, the CMFB and the unit sinks for them:
+
+| row | limit | typical | slow_cold | fast_hot | slow_hot | state |
+|---|---|---|---|---|---|---|
+| saturation_margin at zero RF | ≥ 50 mV | 63.8 | 56.1 | 51.8 | 52.8 | met |
+| saturation_margin at +5 dBm | ≥ 50 mV | **16.1** | **31.4** | **−29.4** | **−108.7** | missed, open |
+| sink_current, departure from 0.625 µA | ≤ 20% | 8.2 | 13.4 | 18.2 | 6.9 | met |
+
+The row saturation_margin is one figure, the least of both states, which the table splits.
+At +5 dBm the least margin is always in the OTA's output stack and is missed at every corner, and at slow_hot it is out of reach with this amplifier, whose outputs stand 0.36 V apart there on 1.08 V ("Design failures", section "Saturation margin at +5 dBm out of reach"); signoff/pending lists the row.
+The other rows that the new sizes could move were run again on ebafb0a (the design review, finding U10): every one is met, with pm_cm down to 69.7° from 76.6°, power 185.9 µW at typical, and offset 3.55 mV over 30 samples on the extracted core against 2.99 mV on the schematic with the same seeds; detect, flat, the model bench and four of the five planted faults were not run on it.
+
 `make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gives the input-referred error budget:
 
 | item | figure |
@@ -98,7 +111,7 @@ Note that the offset row's own ±4 mV, taken whole, moves the reading at −20 d
 | iref | input | 10 µA from the chip's reference, at most vdd − 0.3 V on the pin at every corner |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The iref pin sits at 0.32 V at typical.
+The iref pin sits at 0.34 V at typical.
 The testbenches feed it from a PMOS mirror on vdd with a 10 MΩ source resistance, so a bias that climbs towards the rail loses its current as a chip's reference would.
 
 ## Use
@@ -137,7 +150,7 @@ A missing kit is named by the folder that PDK_ROOT gives.
 `signoff run signoff/sigil_core.toml` and `signoff run signoff/sigil_watch.toml` are the sign-off, and `make signoff` runs both after `make layout`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
-The same list holds, under keys with no colon, what is not built yet: the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, the temperature sweep, supply rejection, headroom, power-down, offset trim and the control logic.
+The same list holds, under keys with no colon, what is not built yet: the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, the temperature sweep, supply rejection, power-down, offset trim and the control logic.
 
 ## Simulation time
 
