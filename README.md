@@ -88,7 +88,7 @@ Its two project rows are newer than the run above, and their figures come from `
 
 The row saturation_margin is one figure, the least of both states, which the table splits.
 At +5 dBm the least margin is always in the OTA's output stack and is missed at every corner, and at slow_hot it is out of reach with this amplifier, whose outputs stand 0.36 V apart there on 1.08 V ("Design failures", section "Saturation margin at +5 dBm out of reach"); signoff/pending lists the row.
-The other rows that the new sizes could move were run again on ebafb0a (the design review, finding U10): every one is met, with pm_cm down to 69.7° from 76.6°, power 185.9 µW at typical, and offset 3.55 mV over 30 samples on the extracted core against 2.99 mV on the schematic with the same seeds; detect, flat, the model bench and four of the five planted faults were not run on it.
+The other rows that the new sizes could move were run again on ebafb0a (the design review, finding U10): every one is met, with pm_cm down to 69.7° from 76.6°, power 185.9 µW at typical, and offset 3.55 mV over 30 samples and 3.50 mV over 100 on the extracted core, against 2.99 mV on the schematic with the same 30 seeds (3.07 mV for the design before), so the draws moved with the extracted netlist rather than the design's offset; detect, flat, the model bench and four of the five planted faults were not run on it.
 
 `make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gives the input-referred error budget:
 
@@ -159,6 +159,7 @@ detect dwells 20 ns at zero RF and 80 ns at each level, and flat 100 ns on the f
 Magic extracts every MOS finger as a device of its own, which made a timepoint of the whole circuit cost 3.8 ms against 2.0 to 2.2 ms on the schematic.
 `make layout` therefore joins the fingers back into the schematic's devices and drops the shorted dummies (tools/merge_fingers.py), keeping every extracted capacitance, and the whole-detector sign-off simulates that netlist.
 
+The headroom bench took 184 to 234 s a corner on the extracted core of ebafb0a, with other simulations sharing the machine.
 In the clean-clone run of ab75d55, on 8 cores with no other work on the machine, detect took 691 to 779 s of transient a corner (292 041 timepoints at 2.37 to 2.67 ms) and flat 322 to 360 s (124 405 timepoints at 2.59 to 2.89 ms); slow_cold is the slowest corner in both. The run of 3d8e79a before it took 686 to 861 s for detect and 298 to 351 s for flat.
 The whole-detector rows took 13 min (784 s), the model bench's transients 219 to 243 s a corner, and the five fault runs 25 min (1528 s), all but 59 s of it the C1 fault, whose model bench ran its four corners one after another, 6 to 6.5 min each; the whole `.ci/run` took 41 min (2438 s) with the layout, both sign-offs and the tests, against 31 min (1881 s) for 3d8e79a, whose four fault runs took 908 s.
 .ci/run passed again on a clean clone of a927564, which changes only the documents, the open list's words, the reference and the datasheet's text, with the same figures, in 44 min (2623 s), so a loaded machine can take CI past its 45 minutes.
