@@ -463,7 +463,7 @@ The headroom bench found the reference leg's cascode in triode at every corner b
 Both references were low-voltage cascodes, with the reference's gate on the cascode's drain, so the cascode's vds is the reference's vgs less the reference's own vds.
 Both devices stay saturated only while that vgs exceeds the two saturation voltages and both margins, about 0.48 V at fast_hot, where the NMOS reference's vgs was 0.26 V.
 No sizing closes a gap of that size, so each reference is now a plain diode (the NMOS one on iref, the PMOS one on vbp) and the two cascodes are gone.
-The copies now sit at a lower vds than their diodes, which costs them 2 to 3% of current at 4 and 10 µm.
+The copies now sit at a lower vds than their diodes, which costs them 2 to 5% of current (operating points of each diode with a copy at 0.2 and 0.3 V, at the four corners).
 
 Unit sink current off by up to 73%
 ----------------------------------
@@ -478,7 +478,7 @@ Weak-inversion diodes under vdsat when hot
 
 PSP's saturation voltage does not fall below about 4.2 kT/q in weak inversion, 0.107 V at 27 °C and 0.143 V at 125 °C (an operating point of sg13_lv_nmos, W = 10 µm, L = 2 µm, at ss).
 A diode-connected device keeps vds − vdsat = vgs − vdsat, so a diode in weak inversion at fast_hot, where vth is lowest, falls under its own vdsat: the sink diodes at gm/id 24 read −33 mV, and the CMFB control diode read 4.7 mV once it was taken to gm/id 16 for the control sinks' headroom (the run of 65c34e6, and the same bench on the sizes of ed701cb with the control sinks and their diode at gm/id 16).
-Every diode that sets a mirror now sits at gm/id 11, which leaves the mirror's copies a vdsat of about 0.18 V at typical: the reference and its copies (51.8 mV for the reference at fast_hot), the control sinks and their diode, and the unit sinks.
+Every NMOS diode that sets a mirror's gate now sits at gm/id 11, which leaves the mirror's copies a vdsat of about 0.18 V at typical: the reference and its copies (51.8 mV for the reference at fast_hot), the control sinks and their diode, and the unit sinks.
 The control diode at gm/id 12 read 64.3 mV at fast_hot in two fingers of 4.1 µm but 50.0 mV in one finger of 8.3 µm, so the narrow fingers' higher threshold had carried 14 mV of it, and the diode went to gm/id 11 when it was drawn in one finger (the next section).
 
 Wider control sinks pushed the cascode row's PMOS part off its ties
@@ -508,6 +508,6 @@ Saturation margin at +5 dBm out of reach
 
 At +5 dBm the outputs stand 0.36 to 0.44 V apart about their common mode, so the low output holds a fold sink and a fold cascode and the high output a top source and a top cascode in what is left.
 With 50 mV over vdsat on each and vdsat no lower than 0.143 V at 125 °C, each stack needs 0.386 V, so at slow_hot (1.08 V) the outputs could stand at most 0.31 V apart; they stand 0.36 V apart, and the fold cascode there reads −109 mV.
-At the other corners the stacks would need their sinks and sources in deep weak inversion, while the diodes that set those gates must stay at gm/id 11 or 12 to keep their own margin at fast_hot (the section above); at typical the low output's stack then needs about 0.43 V against the 0.38 V that it has.
+At the other corners the stacks would need their sinks and sources in deep weak inversion, while the diodes that set those gates must stay at gm/id 11 to keep their own margin at fast_hot (the section "Weak-inversion diodes under vdsat when hot"); at typical the low output's stack then needs about 0.42 V against the 0.39 V that it has.
 The margin at +5 dBm therefore reads 16.1, 31.4, −29.4 and −108.7 mV at typical, slow_cold, fast_hot and slow_hot (the run of ebafb0a), always in the output stack, and the saturation_margin row stays open in signoff/pending.
 Within the blocks as named, the margin at +5 dBm needs a smaller output swing at the top of the range, which is the gain stage's resistors, or a folded cascode whose sink gates are not set by a diode of the same density.
