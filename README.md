@@ -88,7 +88,7 @@ Its two project rows are newer than the run above, and their figures come from `
 
 The row saturation_margin is one figure, the least of both states, which the table splits.
 At +5 dBm the least margin is always in the OTA's output stack and is missed at every corner, and at slow_hot it is out of reach with this amplifier, whose outputs stand 0.36 V apart there on 1.08 V ("Design failures", section "Saturation margin at +5 dBm out of reach"); signoff/pending lists the row.
-The other rows that the new sizes could move were run again on ebafb0a (the design review, finding U10): every one is met, with pm_cm down to 69.7° from 76.6°, power 185.9 µW at typical, and offset 3.55 mV over 30 samples and 3.50 mV over 100 on the extracted core, against 2.99 mV on the schematic with the same 30 seeds (3.07 mV for the design before), so the draws moved with the extracted netlist rather than the design's offset; detect, flat, the model bench and four of the five planted faults were not run on it.
+The other rows that the new sizes could move were run again on ebafb0a (the design review, finding U10): every one is met, with pm_cm down to 69.7° from 76.6°, power 185.9 µW at typical, and offset 3.55 mV over 30 samples and 3.50 mV over 100 on the extracted core, against 2.99 mV on the schematic with the same 30 seeds (3.07 mV for the design before), so the draws moved with the extracted netlist rather than the design's offset; detect at typical and slow_hot reads conformance 0.098 and 2.624 dB against 0.094 and 2.653 dB in the table, and detect at the other two corners, flat, the model bench and four of the five planted faults were not run on it.
 
 `make budget` (level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gives the input-referred error budget:
 
