@@ -98,6 +98,19 @@ The ripple reaches the output because b1 and b2 filter vbb's ripple with time co
 A 20 pF capacitor from vbb to vss in the base network cut the worst of the three frequencies to 76 µV (0.052 dB) and the AC peak to 124 µV (0.086 dB) on a scratch copy of the schematic; the base network has no such capacitor, because the row holds without it.
 The datasheet's generator (tools/datasheet.py) gives these figures in a section of their own from the sign-off run, with the carrier check from doc/supply_carrier.txt; doc/datasheet.rst itself was not generated again, because no whole sign-off has run with the supply bench yet.
 
+The headroom bench (benches/headroom.sp) reads vds and vdsat, the PSP model's vdss, of every MOS of the extracted core at zero RF and 150 ns after a step to +5 dBm at 77 GHz, and the current of every unit sink; every MOS of the core is meant to be saturated, so none is left out.
+Its two project rows are newer than the run above, and their figures come from `signoff sim signoff/sigil_watch.toml headroom --corner typical,slow_cold,fast_hot,slow_hot --samples 0` on the extracted core of ebafb0a, which also resized the bias, the OTA's mirrors, the CMFB and the unit sinks for them:
+
+| row | limit | typical | slow_cold | fast_hot | slow_hot | state |
+|---|---|---|---|---|---|---|
+| saturation_margin at zero RF | ≥ 50 mV | 63.8 | 56.1 | 51.8 | 52.8 | met |
+| saturation_margin at +5 dBm | ≥ 50 mV | **16.1** | **31.4** | **−29.4** | **−108.7** | missed, open |
+| sink_current, departure from 0.625 µA | ≤ 20% | 8.2 | 13.4 | 18.2 | 6.9 | met |
+
+The row saturation_margin is one figure, the least of both states, which the table splits.
+At +5 dBm the least margin is always in the OTA's output stack and is missed at every corner, and at slow_hot it is out of reach with this amplifier, whose outputs stand 0.36 V apart there on 1.08 V ("Design failures", section "Saturation margin at +5 dBm out of reach"); signoff/pending lists the row.
+The other rows that the new sizes could move were run again on ebafb0a (the design review, finding U10): every one is met, with pm_cm down to 69.7° from 76.6°, power 185.9 µW at typical, and offset 3.55 mV over 30 samples and 3.50 mV over 100 on the extracted core, against 2.99 mV on the schematic with the same 30 seeds (3.07 mV for the design before), so the draws moved with the extracted netlist rather than the design's offset; detect at typical and slow_hot reads conformance 0.098 and 2.624 dB against 0.094 and 2.653 dB in the table, and detect at the other two corners, flat, the model bench and four of the five planted faults were not run on it.
+
 The last budget (the level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gave this input-referred error budget:
 
 | item | figure |
@@ -123,7 +136,7 @@ The temperature sweep has not been run on the present design, so neither the tab
 | iref | input | 10 µA from the chip's reference, at most vdd − 0.3 V on the pin at every corner |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The iref pin sits at 0.32 V at typical.
+The iref pin sits at 0.34 V at typical.
 The testbenches feed it from a PMOS mirror on vdd with a 10 MΩ source resistance, so a bias that climbs towards the rail loses its current as a chip's reference would.
 
 ## Use
@@ -166,7 +179,7 @@ The datasheet plots and lists the error over temperature from doc/temperature.cs
 `signoff run signoff/sigil_core.toml` and `signoff run signoff/sigil_watch.toml` are the sign-off, and `make signoff` runs both after `make layout`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
-The same list holds, under keys with no colon, what is not built yet: the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, headroom, power-down, offset trim and the control logic, and it names the temperature sweep, which is built but not run.
+The same list holds, under keys with no colon, what is not built yet: the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, power-down, offset trim and the control logic, and it names the temperature sweep, which is built but not run.
 
 ## Simulation time
 
@@ -175,6 +188,7 @@ detect dwells 20 ns at zero RF and 80 ns at each level, and flat 100 ns on the f
 Magic extracts every MOS finger as a device of its own, which made a timepoint of the whole circuit cost 3.8 ms against 2.0 to 2.2 ms on the schematic.
 `make layout` therefore joins the fingers back into the schematic's devices and drops the shorted dummies (tools/merge_fingers.py), keeping every extracted capacitance, and the whole-detector sign-off simulates that netlist.
 
+The headroom bench took 184 to 234 s a corner on the extracted core of ebafb0a, with other simulations sharing the machine.
 In the clean-clone run of ab75d55, on 8 cores with no other work on the machine, detect took 691 to 779 s of transient a corner (292 041 timepoints at 2.37 to 2.67 ms) and flat 322 to 360 s (124 405 timepoints at 2.59 to 2.89 ms); slow_cold is the slowest corner in both. The run of 3d8e79a before it took 686 to 861 s for detect and 298 to 351 s for flat.
 The whole-detector rows took 13 min (784 s), the model bench's transients 219 to 243 s a corner, and the five fault runs 25 min (1528 s), all but 59 s of it the C1 fault, whose model bench ran its four corners one after another, 6 to 6.5 min each; the whole `.ci/run` took 41 min (2438 s) with the layout, both sign-offs and the tests, against 31 min (1881 s) for 3d8e79a, whose four fault runs took 908 s.
 .ci/run passed again on a clean clone of a927564, which changes only the documents, the open list's words, the reference and the datasheet's text, with the same figures, in 44 min (2623 s), so a loaded machine can take CI past its 45 minutes.
