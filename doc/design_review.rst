@@ -167,10 +167,10 @@ Figures name the run that made them.
      - high
      - The lock gained slow_hot, which every make target accepts by name; every transient bench runs with `.option klu`, which cut a 20 ns level run at slow_hot from 80.6 to 42.2 s (4.36 to 2.34 ms a timepoint).
      - Every row at slow_hot; conformance at slow_hot stands in signoff/pending.
-     - Open. conformance reads 2.653 dB at slow_hot, −2.653 dB at −20 dBm and −1.606 dB at +5 dBm; every other row is met there, with S11 −17.19 dB, pad_loss 1.659 dB, flatness 0.543 dB, pm_dm 87.3°, pm_cm 81.4°, startup 0.77 µs and the model 0.149 dB (.ci/run on a clean clone of ab75d55; 2.075 dB in that of 3d8e79a, before the return was drawn and the input network retuned). Four attempts to tilt the gain stage's gain over temperature with rhigh in R1 reached 1.778 dB at slow_hot on the extracted core, but each broke another row (the offset, pad_loss_loop_spread, or the model's envelope lag at 57.8 ns against 50 ns), because C1 and Cf hold the high-frequency gain while R1 tilts, and were taken back ("Design failures", section "Responsivity tilt through the gain stage"); a search of the input network alone found 2.64 dB at best.
+     - Open. conformance reads 2.624 dB at slow_hot, −2.624 dB at −20 dBm and −1.555 dB at +5 dBm; every other row is met there but saturation_margin at +5 dBm (U10), with S11 −17.21 dB, pad_loss 1.653 dB, flatness 0.529 dB, pm_dm 87.9°, pm_cm 74.8°, startup 0.91 µs and the model 0.165 dB (.ci/run on a clean clone of 54a3e72; 2.653 dB in that of ab75d55, and 2.075 dB in that of 3d8e79a, before the return was drawn and the input network retuned). The temperature sweep at typical process (`make temperature JOBS=8`) reads −1.179 dB at 125 °C and −20 dBm and +0.948 dB at −40 °C, against an aim of ±1 dB. Four attempts to tilt the gain stage's gain over temperature with rhigh in R1 reached 1.778 dB at slow_hot on the extracted core, but each broke another row (the offset, pad_loss_loop_spread, or the model's envelope lag at 57.8 ns against 50 ns), because C1 and Cf hold the high-frequency gain while R1 tilts, and were taken back ("Design failures", section "Responsivity tilt through the gain stage"); a search of the input network alone found 2.64 dB at best.
    * - U10
      - Saturation margins at zero RF of 24 to 32 mV in the OTA's top sources, 12 to 24 mV in its control sinks and 8 to 18 mV in the bias's PMOS reference, the bias's reference cascode in triode at fast_hot, and unit sinks at 0.59 to 0.94 µA against 0.625 µA; no bench held either. The headroom bench, which takes vdsat from PSP's vdss, read 33.1 to 40.1 mV in the top sources, 18.4 to 21.8 mV in the control sinks and 33.8 to 36.9 mV in the PMOS reference at zero RF on the extracted core of 65c34e6.
      - medium
      - The headroom bench reads vds and vdsat (the PSP model's vdss) of every MOS of the extracted core with ngspice's show command, at zero RF and 150 ns after a step to +5 dBm at 77 GHz, and every unit sink's current; its post step names each device from its nets and the schematic. Both references are now plain diodes, because a low-voltage cascode reference needs its vgs above both saturation voltages; the mirrors on iref sit at gm/id 11, the vbp mirrors at 14, the control sinks and their diode at 11, the CMFB pair at 26, vcn about 30 mV higher and vcp about 25 mV lower, and the unit sinks at gm/id 11 and 3 µm ("Design failures", sections "Bias reference cascodes in triode" to "Saturation margin at +5 dBm out of reach").
      - Project rows saturation_margin (at least 50 mV, at zero RF and at +5 dBm) and sink_current (within 20% of 0.625 µA) at every corner; tests/test_headroom.py.
-     - Partly met. On the extracted core of 65c34e6 the least margin read −36.1, 20.1, −176.4 and −129.0 mV at zero RF at typical, slow_cold, fast_hot and slow_hot, and the unit sinks 0.581 to 1.082 µA (73.2% off at worst); on that of ebafb0a the margin reads 63.8, 56.1, 51.8 and 52.8 mV at zero RF and 16.1, 31.4, −29.4 and −108.7 mV at +5 dBm, and the unit sinks 0.541 to 0.739 µA (18.2% off at worst, at fast_hot) (`signoff sim signoff/sigil_watch.toml headroom --corner typical,slow_cold,fast_hot,slow_hot --samples 0`). sink_current is met; saturation_margin is met at zero RF and missed at +5 dBm, in the OTA's output stack, and stands in signoff/pending. The rows that the change could move were run again on ebafb0a: pm_dm 86.7 to 87.9°, pm_cm 69.7 to 74.8° (76.6 to 81.4° in the clean-clone run of ab75d55), power 185.9 µW at typical (200.0), startup 0.91 to 1.26 µs, iref_headroom 0.692 V at worst, S11 −12.03 dB and pad_loss 1.911 dB at worst, and with the loop spread −10.89 dB and 1.992 dB; offset 3.55 mV over 30 samples and 3.50 mV over 100 (3.25 and 3.65 mV in the clean-clone run of ab75d55, and 3.66 and 3.20 mV on f8190f7, whose control sinks sat at gm/id 12), where the schematic reads 2.99 mV over the same 30 seeds against 3.07 mV for the design of 9eef59a (`signoff sim signoff/sigil_watch.toml offset --corner typical --samples 30 --schematic`), so the design's offset is unchanged and the draws moved with the extracted netlist's new device order; `signoff run signoff/sigil_core.toml` passed, and the planted fault tests/faults/startup_dead_bias.patch, rebased on the new bias, still fails startup at every corner (settle_us failed, common mode 0.40 to 0.91 V). detect at typical and slow_hot reads conformance 0.098 and 2.624 dB (0.094 and 2.653 dB in the clean-clone run of ab75d55), function_typical 7.087 mV (7.023) and the smallest step 6.783 and 3.915 mV (6.742 and 3.890) (`signoff sim signoff/sigil_watch.toml detect --corner typical,slow_hot --samples 0` on ebafb0a); detect at slow_cold and fast_hot, flat, the model bench and the other four planted faults were not run on the new design, and the law was not refitted.
+     - Partly met. On the extracted core of 65c34e6 the least margin read −36.1, 20.1, −176.4 and −129.0 mV at zero RF at typical, slow_cold, fast_hot and slow_hot, and the unit sinks 0.581 to 1.082 µA (73.2% off at worst); on that of ebafb0a the margin reads 63.8, 56.1, 51.8 and 52.8 mV at zero RF and 16.1, 31.4, −29.4 and −108.7 mV at +5 dBm, and the unit sinks 0.541 to 0.739 µA (18.2% off at worst, at fast_hot) (`signoff sim signoff/sigil_watch.toml headroom --corner typical,slow_cold,fast_hot,slow_hot --samples 0`). sink_current is met; saturation_margin is met at zero RF and missed at +5 dBm, in the OTA's output stack, and stands in signoff/pending. The rows that the change could move were run again on ebafb0a: pm_dm 86.7 to 87.9°, pm_cm 69.7 to 74.8° (76.6 to 81.4° in the clean-clone run of ab75d55), power 185.9 µW at typical (200.0), startup 0.91 to 1.26 µs, iref_headroom 0.692 V at worst, S11 −12.03 dB and pad_loss 1.911 dB at worst, and with the loop spread −10.89 dB and 1.992 dB; offset 3.55 mV over 30 samples and 3.50 mV over 100 (3.25 and 3.65 mV in the clean-clone run of ab75d55, and 3.66 and 3.20 mV on f8190f7, whose control sinks sat at gm/id 12), where the schematic reads 2.99 mV over the same 30 seeds against 3.07 mV for the design of 9eef59a (`signoff sim signoff/sigil_watch.toml offset --corner typical --samples 30 --schematic`), so the design's offset is unchanged and the draws moved with the extracted netlist's new device order; `signoff run signoff/sigil_core.toml` passed, and the planted fault tests/faults/startup_dead_bias.patch, rebased on the new bias, still fails startup at every corner (settle_us failed, common mode 0.40 to 0.91 V). detect at typical and slow_hot reads conformance 0.098 and 2.624 dB (0.094 and 2.653 dB in the clean-clone run of ab75d55), function_typical 7.087 mV (7.023) and the smallest step 6.783 and 3.915 mV (6.742 and 3.890) (`signoff sim signoff/sigil_watch.toml detect --corner typical,slow_hot --samples 0` on ebafb0a); detect at slow_cold and fast_hot, flat, the model bench and the other four planted faults were not run on the new design, and the law was not refitted. In .ci/run on a clean clone of 54a3e72 every row is met at every corner but conformance at slow_hot and saturation_margin at +5 dBm (16.1, 31.4, −29.4 and −108.7 mV), with saturation_margin at zero RF 63.8, 56.1, 51.8 and 52.8 mV, sink_current 18.2% at worst, offset 3.35 mV over 30 samples and 3.09 mV over 100, pm_cm 69.7° at worst and power 185.9 µW, and the five planted faults are caught.

@@ -27,55 +27,57 @@ doc/layout.rst describes the floorplan, the matching and the Q1 loop.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of ab75d55 (41 min), whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
+The figures below come from `.ci/run` on a clean clone of 54a3e72 (31 min, 1856 s), whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C), fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C) and slow_hot (ss MOS, hbt and cap wcs, res bcs, 1.08 V, 125 °C).
 slow_cold and fast_hot pair the resistor skew against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot; slow_hot pairs the heat with the low sheet, so nothing there makes up for the square law's 1/VT.
 Every figure is the extracted core's, except those of the model and model_lag rows, which come from the Verilog-A model and its command bench (the rectifier and its bias simulated from their schematic, the rest of the detector with the extracted core).
-Every RF transient drives its carrier prewarped for its step, so the network sees the stated frequency; detect and flat step at 8 points a carrier cycle and the level bench, on which the law is fitted, at 12.
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same rows from the same run with their sources, and states the benches' distance from the 48-point reference runs of the same design: 0.562 dB at worst (detect at slow_hot, −10 dBm), and a largest bound of 0.803 dB (flat at slow_hot, −10 dBm, 82 GHz) where the reference is a 12-point run and its step error is added; a 96-point run reads 0.661 dB above the 48-point one at typical, so that reference is not converged and the simulation's uncertainty is not bounded yet.
+Every RF transient drives its carrier prewarped for its step, so the network sees the stated frequency; detect, flat and the headroom bench step at 8 points a carrier cycle and the level bench, on which the law is fitted, at 12.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same rows from the same run with their sources.
+Its comparison with the 48-point reference runs is that of the design of ab75d55, whose RF network and core are those of this run but for the bias: 0.562 dB at worst (detect at slow_hot, −10 dBm), and a largest bound of 0.803 dB (flat at slow_hot, −10 dBm, 82 GHz) where the reference is a 12-point run and its step error is added; a 96-point run reads 0.661 dB above the 48-point one at typical, so that reference is not converged and the simulation's uncertainty is not bounded yet.
 
 | row | limit | typical | slow_cold | fast_hot | slow_hot | state |
 |---|---|---|---|---|---|---|
-| conformance, −20 to +5 dBm | ≤ 2 dB | 0.094 | 0.925 | 0.580 | **2.653** | missed at slow_hot, open |
-| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.093 | 0.925 | 0.470 | 2.265 | missed at slow_hot (stretch) |
-| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 7.023 |  |  |  | met |
-| function, smallest step of outp − outn | ≥ 2 mV | 6.742 | 6.501 | 6.078 | 3.890 | met |
-| s11, 72 to 82 GHz | ≤ −8 dB | −15.52 | −15.84 | −12.07 | −17.19 | met |
-| s11_stretch | ≤ −12 dB | −15.52 | −15.84 | −12.07 | −17.19 | met (stretch) |
-| s11_loop_spread, loop inductance × 0.7 | ≤ −8 dB | −14.70 | −17.15 | −10.92 | −17.67 | met |
-| s11_loop_spread, loop inductance × 1.3 | ≤ −8 dB | −15.45 | −13.69 | −13.15 | −14.43 | met |
-| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 0.311 | 0.680 | 0.973 | 0.543 | met |
-| offset, 3σ of 30 samples at the emitters | ±4 mV | 3.25 |  |  |  | met |
-| pm_dm | ≥ 50° | 86.2 | 86.3 | 86.2 | 87.3 | met |
-| pm_cm | ≥ 50° | 77.0 | 76.6 | 77.7 | 81.4 | met |
-| power at 1.2 V | ≤ 240 µW | 200.0 |  |  |  | met |
-| startup | ≤ 20 µs | 1.06 | 1.02 | 0.97 | 0.77 | met |
-| model, Verilog-A against the transistors at −10 dBm | ≤ 1 dB | 0.049 | 0.197 | 0.004 | 0.149 | met (model) |
-| model_lag, fitted envelope lag | ≤ 50 ns | 22.6 | 20.4 | 26.1 | 29.7 | met (model) |
-| iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.880 | 0.710 | 1.060 | 0.760 | met |
-| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.745 | 1.910 | 0.049 | 1.659 | met |
-| pad_loss_loop_spread, loop inductance × 0.7 | ≤ 2 dB | 1.031 | 1.989 | 0.547 | 1.703 | met |
-| pad_loss_loop_spread, loop inductance × 1.3 | ≤ 2 dB | 0.617 | 1.992 | −0.335 | 1.766 | met |
-| offset_nominal, without mismatch | ±1 mV | 0.0003 | 0.0008 | −0.0008 | 0.0006 | met |
-| offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.65 |  |  |  | met |
-| pm_dm, core alone (sigil_core) | ≥ 50° | 86.2 | 86.3 | 86.2 | 87.3 | met |
+| conformance, −20 to +5 dBm | ≤ 2 dB | 0.098 | 0.858 | 0.575 | **2.624** | missed at slow_hot, open |
+| conformance_stretch, −15 to +5 dBm | ≤ 1 dB | 0.098 | 0.858 | 0.457 | 2.234 | missed at slow_hot (stretch) |
+| function_typical, rise of V(e1) − V(e2) at −20 dBm | ≥ 4.8 mV | 7.087 |  |  |  | met |
+| function, smallest step of outp − outn | ≥ 2 mV | 6.783 | 6.554 | 6.084 | 3.915 | met |
+| s11, 72 to 82 GHz | ≤ −8 dB | −15.50 | −15.86 | −12.03 | −17.21 | met |
+| s11_stretch | ≤ −12 dB | −15.50 | −15.86 | −12.03 | −17.21 | met (stretch) |
+| s11_loop_spread, loop inductance × 0.7 | ≤ −8 dB | −14.67 | −17.16 | −10.89 | −17.65 | met |
+| s11_loop_spread, loop inductance × 1.3 | ≤ −8 dB | −15.46 | −13.72 | −13.12 | −14.48 | met |
+| flatness at −10 dBm, 72 to 82 GHz | ≤ 2.5 dB | 0.318 | 0.664 | 0.988 | 0.529 | met |
+| offset, 3σ of 30 samples at the emitters | ±4 mV | 3.35 |  |  |  | met |
+| pm_dm | ≥ 50° | 86.7 | 86.7 | 86.8 | 87.9 | met |
+| pm_cm | ≥ 50° | 70.5 | 69.7 | 71.5 | 74.8 | met |
+| power at 1.2 V | ≤ 240 µW | 185.9 |  |  |  | met |
+| startup | ≤ 20 µs | 1.26 | 1.26 | 1.13 | 0.91 | met |
+| model, Verilog-A against the transistors at −10 dBm | ≤ 1 dB | 0.049 | 0.196 | 0.010 | 0.165 | met (model) |
+| model_lag, fitted envelope lag | ≤ 50 ns | 23.9 | 21.5 | 27.9 | 31.4 | met (model) |
+| iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.857 | 0.692 | 1.031 | 0.729 | met |
+| pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.746 | 1.911 | 0.055 | 1.653 | met |
+| pad_loss_loop_spread, loop inductance × 0.7 | ≤ 2 dB | 1.036 | 1.992 | 0.556 | 1.700 | met |
+| pad_loss_loop_spread, loop inductance × 1.3 | ≤ 2 dB | 0.614 | 1.991 | −0.333 | 1.757 | met |
+| offset_nominal, without mismatch | ±1 mV | 0.0003 | 0.0008 | −0.0006 | 0.0005 | met |
+| offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.09 |  |  |  | met |
+| supply_rejection, move of a −20 dBm reading | ≤ 0.5 dB | 0.260 | 0.304 | 0.227 | 0.256 | met |
+| saturation_margin, least vds − vdsat of the core's MOS | ≥ 50 mV | **16.1** | **31.4** | **−29.4** | **−108.7** | missed, open |
+| sink_current, departure from 0.625 µA | ≤ 20% | 8.2 | 13.4 | 18.2 | 6.9 | met |
+| pm_dm, core alone (sigil_core) | ≥ 50° | 86.7 | 86.6 | 86.8 | 87.8 | met |
 
-iref_headroom, pad_loss, the two loop spread rows, offset_nominal, offset_100 and model_lag are the project's own rows; the loop spread rows set every inductance of the Q1 loop's wiring, forward and return, to 0.7 and 1.3 times the value that `make layout` computes from the drawn core.
+iref_headroom, pad_loss, the two loop spread rows, offset_nominal, offset_100, model_lag, supply_rejection, saturation_margin and sink_current are the project's own rows; the loop spread rows set every inductance of the Q1 loop's wiring, forward and return, to 0.7 and 1.3 times the value that `make layout` computes from the drawn core.
 The last row is the locked row of signoff/sigil_core.toml, which also holds the core's DRC (no errors), LVS (a match) and extraction.
-The runs end SIGNOFF PASS for the core and SIGNOFF OPEN for the whole detector: conformance misses its 2 dB at slow_hot alone, by 0.653 dB at −20 dBm, and stands in signoff/pending, which CI prints; the five planted faults are caught in the same run.
-At slow_hot the square law's 1/VT lowers the responsivity at 125 °C and rsil's low sheet lowers the voltage at the junction, so every level reads 1.6 to 2.7 dB low; the retuned input network loses 0.91 dB more at slow_hot than at typical, where the one before lost 0.45 dB more, which took conformance there from 2.075 dB (the run of 3d8e79a) to 2.653 dB ("Design failures", sections "Conformance missed at the slow hot corner" and "Conformance further off at the slow hot corner after the retune"); holding the responsivity over temperature is the next work on the circuit.
-The RF rows' margins against their limits: S11 51% (−12.07 dB at fast_hot) and 36% with the loop spread (−10.92 dB at fast_hot, 0.7 times), flatness 61% (0.973 dB at fast_hot), pad_loss 4.5% (1.910 dB at slow_cold) and 0.4% with the loop spread (1.992 dB at slow_cold, 1.3 times).
+The runs end SIGNOFF PASS for the core and SIGNOFF OPEN for the whole detector: conformance misses its 2 dB at slow_hot alone and saturation_margin misses its 50 mV at +5 dBm at every corner, and both stand in signoff/pending, which CI prints; the five planted faults are caught in the same run.
+At slow_hot detect reads −2.624 dB at −20 dBm and −1.555 dB at +5 dBm against the law: the square law's 1/VT lowers the responsivity at 125 °C, and the input network loses 0.91 dB more there than at typical ("Design failures", sections "Conformance missed at the slow hot corner", "Conformance further off at the slow hot corner after the retune" and "Responsivity tilt through the gain stage").
+The RF rows' margins against their limits: S11 50% (−12.03 dB at fast_hot) and 36% with the loop spread (−10.89 dB at fast_hot, 0.7 times), flatness 60% (0.988 dB at fast_hot), pad_loss 4.5% (1.911 dB at slow_cold) and 0.4% with the loop spread (1.992 dB at slow_cold, 0.7 times).
 pad_loss misses the aim of 20% margin at slow_cold and slow_hot: on the computed loop the network gives no more, and signoff/pending lists the aim with its three attempts ("Design failures", section "Pad loss over its aim at the slow corners").
-Of the other binding rows, power has 17%, which the input pair's 20 µA buys for the loop gain, offset 19% and the project's own offset_100 8.6%; the rest have more than 20%.
-offset_nominal, without mismatch, is unchanged to 0.1 µV from the run of 3d8e79a, so the circuit at DC is the same, but the samples moved (3σ 2.89 to 3.25 mV over 30, 3.30 to 3.65 mV over 100) with the drawn core's new netlist; how the same seeds fall on its devices was not traced.
-The law was refitted on the retuned network (`make law`, typical), with a worst fit error of 0.050 dB.
-The model differs from the transistors by 0.049, 0.197, 0.004 and 0.149 dB input-referred at −10 dBm and 77 GHz at typical, slow_cold, fast_hot and slow_hot.
+Of the other binding rows, power has 23%, offset 16% and the project's own offset_100 23%, sink_current 9% (18.2% at fast_hot) and saturation_margin at zero RF 3.6% (51.8 mV in the bias's NMOS reference at fast_hot); the rest have more than 20%.
+The law is that of ab75d55 (`make law`, typical, worst fit error 0.050 dB); the level bench reads the design of this run +0.026, +0.041 and +0.098 dB from it at −20, −10 and +5 dBm at typical and 27 °C (`make temperature`), so it was not fitted again.
 
 The offset is referred to the emitters through the gain measured in each sample, by a second operating point with 0.4 µA into e1.
 The planted faults tests/faults/balance_on_e1.patch, tests/faults/startup_dead_bias.patch, tests/faults/b1_landing_size.patch, tests/faults/return_plate_vias.patch and tests/faults/c1_decade_low.patch are caught by the offset_nominal, startup, pad_loss, pad_loss_loop_spread and model_lag rows in the same run.
 The first two are circuit slips carried into the layout script, and the third and fourth are layout slips.
-The fifth is a circuit slip in the sizing targets, C1 a decade low, which `make size layout` carries into the drawn core; it moves the envelope lag that the model bench fits from 20.4 to 29.7 ns to 278.0 to 293.2 ns over the four corners (the fault runs of the same sign-off).
-The oversized b1 landing fails pad_loss at every corner, 4.85 dB at slow_cold at worst; the empty via array under filter_1's plate takes the computed loop from 1.36 to 3.64 Ω and fails pad_loss_loop_spread at seven of its eight points, 4.01 dB at slow_cold at 1.3 times at worst.
+The fifth is a circuit slip in the sizing targets, C1 a decade low, which `make size layout` carries into the drawn core; it moves the envelope lag that the model bench fits from 21.5 to 31.4 ns to 278.7 to 294.1 ns over the four corners (the fault runs of the same sign-off).
+The oversized b1 landing fails pad_loss at every corner, 2.19 to 4.85 dB (slow_cold at worst); the empty via array under filter_1's plate takes the computed loop from 1.36 to 3.64 Ω and fails pad_loss_loop_spread at seven of its eight points, 4.01 dB at slow_cold at 1.3 times at worst.
 
 ### Supply rejection
 
@@ -83,49 +85,60 @@ The supply bench (benches/supply.sp) puts 10 mV of sine (amplitude) on vdd at 10
 It fits the amplitude of outp − outn at the ripple's frequency over whole periods, 2 µs after the onset, and holds it to an AC run of the same circuit within 5%.
 A transient with the carrier over 100 kHz periods would take hours a corner, so the carrier is left out and the ripple is referred to the input through the law: the move is the largest change of the reading when the output of a −20 dBm reading moves by that amplitude either way.
 The project's supply_rejection row holds that move within 0.5 dB, a quarter of the conformance limit.
-The figures below come from `signoff sim signoff/sigil_watch.toml supply` at the four corners on the design of ab75d55 (the amplitude in µV, then the move in dB).
+In the run above (the amplitude, then the move):
 
 | ripple | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| 100 kHz | 8.79 µV, 0.006 dB | 6.10 µV, 0.004 dB | 12.67 µV, 0.009 dB | 7.74 µV, 0.005 dB |
-| 1 MHz | 194.3 µV, 0.134 dB | 190.2 µV, 0.131 dB | 205.1 µV, 0.142 dB | 204.8 µV, 0.141 dB |
-| 10 MHz | 404.5 µV, 0.283 dB | 455.5 µV, 0.320 dB | 377.4 µV, 0.263 dB | 427.1 µV, 0.298 dB |
-| AC peak, 10 kHz to 100 MHz | 486 µV at 5.0 MHz | 515 µV at 6.3 MHz | 496 µV at 5.0 MHz | 568 µV at 5.0 MHz |
+| 100 kHz | 8.90 µV, 0.006 dB | 6.02 µV, 0.004 dB | 13.12 µV, 0.009 dB | 7.83 µV, 0.005 dB |
+| 1 MHz | 194.9 µV, 0.135 dB | 193.0 µV, 0.133 dB | 203.2 µV, 0.140 dB | 204.6 µV, 0.141 dB |
+| 10 MHz | 373.5 µV, 0.260 dB | 433.7 µV, 0.304 dB | 327.2 µV, 0.227 dB | 369.8 µV, 0.256 dB |
+| AC peak, 10 kHz to 100 MHz | 496 µV at 5.0 MHz | 528 µV at 6.3 MHz | 496 µV at 5.0 MHz | 563 µV at 5.0 MHz |
 
-The row is met at every corner, 0.320 dB at worst (slow_cold, 10 MHz); the AC peak between the stated frequencies moves the reading by up to 0.40 dB (slow_hot).
-Once at typical, outside CI (`make supply_carrier`), a transient with −20 dBm at 77 GHz and the 10 MHz ripple read 408.0 µV and 0.286 dB at a reading of −19.99 dBm, against 404.5 µV and 0.283 dB at zero RF, so the zero-RF figure comes within 1% of the ripple and 0.003 dB of the move at the bottom of the range; that transient took 691 s (doc/supply_carrier.txt).
+The AC peak between the stated frequencies moves the reading by up to 0.40 dB (slow_hot, through the law as the row reads it).
+Once at typical, outside CI (`make supply_carrier`, on the design of ab75d55), a transient with −20 dBm at 77 GHz and the 10 MHz ripple read 408.0 µV and 0.286 dB at a reading of −19.99 dBm, against 404.5 µV and 0.283 dB at zero RF, so the zero-RF figure comes within 1% of the ripple and 0.003 dB of the move at the bottom of the range; that transient took 691 s (doc/supply_carrier.txt).
 The ripple reaches the output because b1 and b2 filter vbb's ripple with time constants about 5.7 ns apart ("Design failures", section "Supply ripple through the base network").
-A 20 pF capacitor from vbb to vss in the base network cut the worst of the three frequencies to 76 µV (0.052 dB) and the AC peak to 124 µV (0.086 dB) on a scratch copy of the schematic; the base network has no such capacitor, because the row holds without it.
-The datasheet's generator (tools/datasheet.py) gives these figures in a section of their own from the sign-off run, with the carrier check from doc/supply_carrier.txt; doc/datasheet.rst itself was not generated again, because no whole sign-off has run with the supply bench yet.
+A 20 pF capacitor from vbb to vss in the base network cut the worst of the three frequencies to 76 µV (0.052 dB) and the AC peak to 124 µV (0.086 dB) on a scratch copy of the schematic of ab75d55; the base network has no such capacitor, because the row holds without it.
+
+### Headroom
 
 The headroom bench (benches/headroom.sp) reads vds and vdsat, the PSP model's vdss, of every MOS of the extracted core at zero RF and 150 ns after a step to +5 dBm at 77 GHz, and the current of every unit sink; every MOS of the core is meant to be saturated, so none is left out.
-Its two project rows are newer than the run above, and their figures come from `signoff sim signoff/sigil_watch.toml headroom --corner typical,slow_cold,fast_hot,slow_hot --samples 0` on the extracted core of ebafb0a, which also resized the bias, the OTA's mirrors, the CMFB and the unit sinks for them:
+saturation_margin is the least of both states, which the run above gives as:
 
-| row | limit | typical | slow_cold | fast_hot | slow_hot | state |
-|---|---|---|---|---|---|---|
-| saturation_margin at zero RF | ≥ 50 mV | 63.8 | 56.1 | 51.8 | 52.8 | met |
-| saturation_margin at +5 dBm | ≥ 50 mV | **16.1** | **31.4** | **−29.4** | **−108.7** | missed, open |
-| sink_current, departure from 0.625 µA | ≤ 20% | 8.2 | 13.4 | 18.2 | 6.9 | met |
+| state | typical | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| zero RF | 63.8 mV (ota.control_sink_n) | 56.1 mV (cmfb.error_tail) | 51.8 mV (bias.reference) | 52.8 mV (bias.ncascode_source) |
+| +5 dBm | 16.1 mV (ota.fold_cascode_n) | 31.4 mV (ota.fold_sink_n) | −29.4 mV (ota.fold_cascode_n) | −108.7 mV (ota.fold_cascode_n) |
+| unit sinks | 0.622 to 0.676 µA | 0.541 to 0.607 µA | 0.699 to 0.739 µA | 0.629 to 0.668 µA |
 
-The row saturation_margin is one figure, the least of both states, which the table splits.
-At +5 dBm the least margin is always in the OTA's output stack and is missed at every corner, and at slow_hot it is out of reach with this amplifier, whose outputs stand 0.36 V apart there on 1.08 V ("Design failures", section "Saturation margin at +5 dBm out of reach"); signoff/pending lists the row.
-The other rows that the new sizes could move were run again on ebafb0a (the design review, finding U10): every one is met, with pm_cm down to 69.7° from 76.6°, power 185.9 µW at typical, and offset 3.55 mV over 30 samples and 3.50 mV over 100 on the extracted core, against 2.99 mV on the schematic with the same 30 seeds (3.07 mV for the design before), so the draws moved with the extracted netlist rather than the design's offset; detect at typical and slow_hot reads conformance 0.098 and 2.624 dB against 0.094 and 2.653 dB in the table, and detect at the other two corners, flat, the model bench and four of the five planted faults were not run on it.
+Both bias references are plain diodes, the mirrors and sinks were resized for 50 mV over vdsat at zero RF and the unit sinks run within 20% of 0.625 µA (the design review, finding U10).
+At +5 dBm the least margin is always in the OTA's output stack, and at slow_hot it is out of reach with this amplifier, whose outputs stand 0.36 V apart there on 1.08 V ("Design failures", section "Saturation margin at +5 dBm out of reach"); signoff/pending lists the row.
 
-The last budget (the level bench at −10 dBm with typical models, at −40, 27 and 125 °C and at 72, 77 and 82 GHz, and the offset benches over seeds 1 to 30, on the schematic of a11c22f) gave this input-referred error budget:
+The temperature sweep (`make temperature JOBS=8`, the level bench on the extracted core at typical process, 1.2 V and 77 GHz, doc/temperature.csv) gives the input-referred error against the law:
+
+| temperature | −20 dBm | −10 dBm | +5 dBm |
+|---|---|---|---|
+| −40 °C | +0.948 dB | +0.597 dB | +0.216 dB |
+| 0 °C | +0.387 dB | +0.272 dB | +0.162 dB |
+| 27 °C | +0.026 dB | +0.041 dB | +0.098 dB |
+| 85 °C | −0.704 dB | −0.474 dB | −0.076 dB |
+| 125 °C | −1.179 dB | −0.840 dB | −0.274 dB |
+
+The aim of ±1 dB at every temperature and level is missed at 125 °C and −20 dBm, where the square law's 1/VT takes about 1.2 dB, and signoff/pending lists it.
+The gain stage's gain is not tilted over temperature: rhigh in R1 against the rppd of R2 tilts the DC gain, but C1 and Cf, which must stay large against the input pair's gate capacitance, hold the high-frequency gain, so the gain settles to the tilted ratio only within R2·Cf, and every version tried broke the offset, pad_loss_loop_spread or the model's envelope lag ("Design failures", section "Responsivity tilt through the gain stage").
+The run at 85 °C and +5 dBm drifts 0.166% over the last fifth of its dwell against the sweep's bar of 0.1%, so `make temperature` wrote the table and then ended with an error.
+
+`make budget JOBS=8` (the offset benches over seeds 1 to 30 and the level bench at −10 dBm and 27 °C at 72, 77 and 82 GHz at typical, with the temperature term from doc/temperature.csv, on the design of 54a3e72) gives the input-referred error budget:
 
 | item | figure |
 |---|---|
-| offset at the emitters, 30 seeds | σ 1.02 mV, 3σ 3.06 mV, gain 0.9745 |
-| rectifier alone, 30 seeds | σ 0.69 mV, 3σ 2.06 mV |
-| offset at the emitters, input-referred at −20 dBm | 3σ +1.36 dB |
-| responsivity at −10 dBm, −40 °C and 125 °C against 27 °C | +0.23 dB, −0.54 dB |
-| reading at −10 dBm, 72 and 82 GHz against 77 GHz | −0.24 dB, +0.15 dB |
+| offset at the emitters, 30 seeds | mean −0.100 mV, σ 1.148 mV, 3σ 3.445 mV, gain 0.9736 |
+| rectifier alone, 30 seeds | σ 0.710 mV, 3σ 2.129 mV |
+| offset at the emitters, input-referred at −20 dBm | 3σ +1.751 dB |
+| error over −40 to 125 °C | −1.179 dB at −20 dBm, −0.840 dB at −10 dBm, −0.274 dB at +5 dBm, all at 125 °C |
+| reading at −10 dBm, 72 and 82 GHz against the law | −0.274 dB, −0.253 dB (+0.041 dB at 77 GHz) |
 
+These runs simulate the extracted core, where the budget of a11c22f before them simulated the schematic.
 Note that the offset row's own ±4 mV, taken whole, moves the reading at −20 dBm by about 1.7 dB, so an untrimmed part can use most of the conformance limit at the bottom of the range.
-
-`make budget` now takes its temperature term from the table of `make temperature` (doc/temperature.csv), the largest error over −40 to 125 °C at each of −20, −10 and +5 dBm, and runs the level bench itself at 27 °C and 72, 77 and 82 GHz alone.
-It stops and names `make temperature` while that table is absent.
-The temperature sweep has not been run on the present design, so neither the table nor a budget with that term exists yet.
 
 ## Ports
 
@@ -179,7 +192,7 @@ The datasheet plots and lists the error over temperature from doc/temperature.cs
 `signoff run signoff/sigil_core.toml` and `signoff run signoff/sigil_watch.toml` are the sign-off, and `make signoff` runs both after `make layout`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
-The same list holds, under keys with no colon, what is not built yet: the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, power-down, offset trim and the control logic, and it names the temperature sweep, which is built but not run.
+The same list holds, under keys with no colon, what is not built yet: the absolute maximum input, the error budget with both signs of the offset, the model's tags, the fixed layout script, power-down, offset trim and the control logic.
 
 ## Simulation time
 
@@ -188,17 +201,15 @@ detect dwells 20 ns at zero RF and 80 ns at each level, and flat 100 ns on the f
 Magic extracts every MOS finger as a device of its own, which made a timepoint of the whole circuit cost 3.8 ms against 2.0 to 2.2 ms on the schematic.
 `make layout` therefore joins the fingers back into the schematic's devices and drops the shorted dummies (tools/merge_fingers.py), keeping every extracted capacitance, and the whole-detector sign-off simulates that netlist.
 
-The headroom bench took 184 to 234 s a corner on the extracted core of ebafb0a, with other simulations sharing the machine.
-In the clean-clone run of ab75d55, on 8 cores with no other work on the machine, detect took 691 to 779 s of transient a corner (292 041 timepoints at 2.37 to 2.67 ms) and flat 322 to 360 s (124 405 timepoints at 2.59 to 2.89 ms); slow_cold is the slowest corner in both. The run of 3d8e79a before it took 686 to 861 s for detect and 298 to 351 s for flat.
-The whole-detector rows took 13 min (784 s), the model bench's transients 219 to 243 s a corner, and the five fault runs 25 min (1528 s), all but 59 s of it the C1 fault, whose model bench ran its four corners one after another, 6 to 6.5 min each; the whole `.ci/run` took 41 min (2438 s) with the layout, both sign-offs and the tests, against 31 min (1881 s) for 3d8e79a, whose four fault runs took 908 s.
-.ci/run passed again on a clean clone of a927564, which changes only the documents, the open list's words, the reference and the datasheet's text, with the same figures, in 44 min (2623 s), so a loaded machine can take CI past its 45 minutes.
+In the clean-clone run of 54a3e72, on 8 cores with no other work on the machine, detect took 716 to 788 s of transient a corner (2.45 to 2.70 ms a timepoint) and flat 252 to 300 s; slow_cold is the slowest corner in both.
+The whole-detector rows took 15 min (882 s), the headroom bench about 3 min a corner and the supply bench 14 to 17 s of transient a corner.
+The model bench runs its whole-circuit transient beside its block runs, which take none of its results, so a corner costs its longest transient (292 to 319 s) rather than the sum; the five fault runs took 14 min (846 s), 833 s of it the C1 fault, whose model bench runs its four corners one after another.
+The whole `.ci/run` took 31 min (1856 s) with the layout, both sign-offs and the tests, against 41 min (2438 s) for ab75d55, where the model bench ran its decks one after another and the C1 fault's run took 25 min.
 The clean-clone run of bf9fa2c, the same design and benches with other simulations sharing the machine, took 13.1 to 15.1 min for detect and 7.3 to 8.0 min for flat, 11 to 20% and 47 to 68% longer than that of ca46479, so a timepoint's cost moves that much with the machine's load.
 Before KLU and the 8-point step, in the clean-clone run of adf65f9 at three corners, detect took 749 to 990 s over 462 041 timepoints at 1.6 to 2.1 ms, and flat 325 to 362 s over 196 820 timepoints at 1.65 to 1.84 ms.
 KLU was no slower at typical (a 20 ns level run took 45.2 s against 46.9) and makes slow_hot possible: with the default solver no level run there finished within signoff sim's 30 minutes, at 8.0 ms a timepoint, and KLU took a 20 ns level run at slow_hot from 80.6 to 42.2 s ("Design failures", section "Level runs at the slow hot corner past their time-out").
 The 8-point step takes two thirds of the 12-point timepoints, and detect and flat at 8 points read as close to the 48-point reference of `make reference` as at 12 (0.512 dB at worst against 0.512 on the design of 7ce3881), at every corner, though that reference is not converged; the datasheet's section "Simulation uncertainty" states the distance on the present design.
-flat is within the plan's 6 min at every corner in the run of ab75d55, by 0.1 s at slow_cold (359.9 s), so a loaded machine can take it over; detect is over its 10 min at every corner, and signoff/pending keeps it open ("Design failures", section "Detect over its CPU budget").
-
-The supply bench is an AC run and three short transients at zero RF: 17 s of transient at typical on an idle machine and 36 to 43 s a corner with the four corners and other simulations sharing it, 56 s for the four corners in all with `-j 4`.
+flat is within the plan's 6 min at every corner in the run of 54a3e72 (300 s at slow_cold at worst); detect is over its 10 min at every corner, and signoff/pending keeps it open ("Design failures", section "Detect over its CPU budget").
 
 `make reference` runs outside CI: a 12-point level run took 6 to 9 minutes there, a 48-point one over half an hour, and its 96-point check at typical took 62 min (3729 s over 2.14 million timepoints).
 For the design of ab75d55, doc/reference.csv was rebuilt with `tools/sweep.py reference --read` from the reference's six sets of level runs, each run through tools/runs.py at that set's own settings, three sets side by side on 8 cores; the 96-point check took 77 min there (4605 s of transient).
