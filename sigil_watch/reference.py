@@ -26,14 +26,8 @@ DRIFT_SHARE = 1e-3
 COLUMNS = ["corner", "pin_dbm", "freq_ghz", "points", "output_v", "drift_v"]
 
 
-@dataclass(frozen=True)
-class Level:
-    corner: str
-    pin: float
-    ghz: float
-    points: int
-    output: float
-    drift: float
+class Drifting:
+    """A run's output and its drift over the last fifth of the dwell."""
 
     @property
     def drift_share(self):
@@ -43,6 +37,16 @@ class Level:
     @property
     def settled(self):
         return abs(self.drift) < DRIFT_SHARE * abs(self.output)
+
+
+@dataclass(frozen=True)
+class Level(Drifting):
+    corner: str
+    pin: float
+    ghz: float
+    points: int
+    output: float
+    drift: float
 
 
 def write(levels, path, header):

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 from . import MeasurementError
 from .errors import worst
+from .reference import DRIFT_SHARE, Drifting
 
 CORNER = "typical"
 VDD = 1.2
@@ -14,15 +15,13 @@ TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)
 LEVELS = (-20.0, -10.0, 5.0)
 # the aim for the reading's error over temperature, in dB either side of the applied level
 AIM_DB = 1.0
-# a run drifts by less than this share of its output over the last fifth of its dwell, as the reference's
-DRIFT_SHARE = 1e-3
 COLUMNS = ["corner", "vdd_v", "temp_c", "pin_dbm", "freq_ghz", "output_v", "drift_v", "error_db"]
 # the error column is written to six decimals, so a table read back under another law is caught well above rounding
 LAW_TOLERANCE_DB = 1e-4
 
 
 @dataclass(frozen=True)
-class Point:
+class Point(Drifting):
     corner: str
     vdd: float
     temp: float
@@ -31,14 +30,6 @@ class Point:
     output: float
     drift: float
     error: float
-
-    @property
-    def drift_share(self):
-        return self.drift / self.output
-
-    @property
-    def settled(self):
-        return abs(self.drift) < DRIFT_SHARE * abs(self.output)
 
 
 def point(corner, vdd, temp, pin, ghz, output, drift, law):
