@@ -149,7 +149,7 @@ Figures name the run that made them.
      - medium
      - The joined netlist is a file target that every simulation target depends on; the tools stop on signoff sim's status with its message; a run goes to a .partial folder renamed on success; arguments are passed as --pin='...'; the tools and the layout script name PDK_ROOT.
      - tests/test_make.py (make's dry run on a copy of the tree without build/), tests/test_tools.py (the kept run, signoff's message, the kit's name, -1e1); `.ci/run` on a clean clone with an empty HOME.
-     - Fixed. 281 pytest cases pass, and `.ci/run` on a clean clone of ab75d55 with an empty HOME took 41 min (2438 s) with four corners; `make sim` ran on a fresh clone of a927564 with an empty HOME (10 min 2 s), and `make test` inside `.ci/run` on a clean clone of the same commit.
+     - Fixed. 351 pytest cases pass, and `.ci/run` on a clean clone of 54a3e72 with an empty HOME took 31 min (1856 s) with four corners; `make sim` ran on a fresh clone of 92fe6bb with an empty HOME (8 min 8 s, reading −9.959 dBm for −10 dBm), and `make test` inside `.ci/run` on a clean clone of 54a3e72.
    * - U7
      - The cuts to detect and flat were judged at 0.02 dB, ten times finer than the benches' own step error, at slow_cold only.
      - low
