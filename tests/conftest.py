@@ -4,6 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from sigil_watch import post
+from sigil_watch.law import write
+
 CASES = Path(__file__).parent / "cases"
 
 
@@ -33,3 +36,12 @@ def ngspice_run(tmp_path_factory):
         return folders[deck]
 
     return run
+
+
+@pytest.fixture
+def law_file(request, tmp_path, monkeypatch):
+    """The requesting module's LAW written to a file, which the post steps then read in place of design/law.txt."""
+    path = tmp_path / "law.txt"
+    write(request.module.LAW, path, "test")
+    monkeypatch.setattr(post, "LAW_FILE", path)
+    return path

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sigil_watch import MeasurementError, RawfileError, SigilError, post
-from sigil_watch.law import Law, write
+from sigil_watch.law import Law
 
 LAW = Law(a=0.023, b=338.0, c=-3e-5)
 DETECT_ERRORS = [0.3, -0.8, 0.5, 0.1, -0.2, 0.6]
@@ -41,14 +41,6 @@ def transient(folder, name, stop, **vectors):
 
 
 # run folders
-
-@pytest.fixture
-def law_file(tmp_path, monkeypatch):
-    path = tmp_path / "law.txt"
-    write(LAW, path, "test")
-    monkeypatch.setattr(post, "LAW_FILE", path)
-    return path
-
 
 def detect_values(errors=DETECT_ERRORS):
     values = {"stop_s": 2e-6}

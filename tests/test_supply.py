@@ -3,7 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from sigil_watch import LogError, MeasurementError, RawfileError, post
-from sigil_watch.law import Law, write
+from sigil_watch.law import Law
 
 from test_post import OPERATING_POINT, RUSAGE, write_log, write_raw
 
@@ -12,14 +12,6 @@ AMPLITUDES = {"100k": 8e-6, "1m": 190e-6, "10m": 400e-6}
 SHIFT = 2e-6
 PEAK_HZ = 5.011872336272725e6
 PEAK_V = 480e-6
-
-
-@pytest.fixture
-def law_file(tmp_path, monkeypatch):
-    path = tmp_path / "law.txt"
-    write(LAW, path, "test")
-    monkeypatch.setattr(post, "LAW_FILE", path)
-    return path
 
 
 def ripple_waves(frequency, amplitude, shift=SHIFT, drive=10e-3, stop=None, decay=0.0, start=post.RIPPLE_START_S):
