@@ -205,6 +205,7 @@ In the clean-clone run of 54a3e72, on 8 cores with no other work on the machine,
 The whole-detector rows took 15 min (882 s), the headroom bench about 3 min a corner and the supply bench 14 to 17 s of transient a corner.
 The model bench runs its whole-circuit transient beside its block runs, which take none of its results, so a corner costs its longest transient (292 to 319 s) rather than the sum; the five fault runs took 14 min (846 s), 833 s of it the C1 fault, whose model bench runs its four corners one after another.
 .ci/run passed again on a clean clone of 4c6dbc0, which shares the temperature sweep's drift check with the reference's and changes nothing else, with every figure the same, in 28 min (1678 s).
+.ci/run passed again on a clean clone of d2c34b2, which moves one test fixture into tests/conftest.py, with the same figures, in 30 min (1829 s).
 The whole `.ci/run` of 54a3e72 took 31 min (1856 s) with the layout, both sign-offs and the tests, against 41 min (2438 s) for ab75d55, where the model bench ran its decks one after another and the C1 fault's run took 25 min.
 The clean-clone run of bf9fa2c, the same design and benches with other simulations sharing the machine, took 13.1 to 15.1 min for detect and 7.3 to 8.0 min for flat, 11 to 20% and 47 to 68% longer than that of ca46479, so a timepoint's cost moves that much with the machine's load.
 Before KLU and the 8-point step, in the clean-clone run of adf65f9 at three corners, detect took 749 to 990 s over 462 041 timepoints at 1.6 to 2.1 ms, and flat 325 to 362 s over 196 820 timepoints at 1.65 to 1.84 ms.
