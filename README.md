@@ -50,7 +50,7 @@ Its comparison with the 48-point reference runs is that of the design of ab75d55
 | pm_dm | ≥ 50° | 86.7 | 86.7 | 86.8 | 87.9 | met |
 | pm_cm | ≥ 50° | 70.5 | 69.7 | 71.5 | 74.8 | met |
 | power at 1.2 V | ≤ 240 µW | 185.9 |  |  |  | met |
-| startup | ≤ 20 µs | 1.26 | 1.26 | 1.13 | 0.91 | met |
+| startup, from vdd reaching 90% of a 1 µs ramp from 0, with the 10 µA reference current drawn from the start, to outp − outn within 1 mV and the output common mode within 10 mV of their final values, zero RF | ≤ 20 µs | 1.26 | 1.26 | 1.13 | 0.91 | met |
 | model, Verilog-A against the transistors at −10 dBm | ≤ 1 dB | 0.049 | 0.196 | 0.010 | 0.165 | met (model) |
 | model_lag, fitted envelope lag | ≤ 50 ns | 23.9 | 21.5 | 27.9 | 31.4 | met (model) |
 | iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.857 | 0.692 | 1.031 | 0.729 | met |
