@@ -27,7 +27,7 @@ doc/layout.rst describes the floorplan, the matching and the Q1 loop.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of 54a3e72 (31 min, 1856 s), whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
+The figures below come from `.ci/run` on a clean clone of 14070bf (39 min, 2361 s), whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core); they are the same as in that of 54a3e72, whose design and benches it runs unchanged.
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C), fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C) and slow_hot (ss MOS, hbt and cap wcs, res bcs, 1.08 V, 125 °C).
 slow_cold and fast_hot pair the resistor skew against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot; slow_hot pairs the heat with the low sheet, so nothing there makes up for the square law's 1/VT.
 Every figure is the extracted core's, except those of the model and model_lag rows, which come from the Verilog-A model and its command bench (the rectifier and its bias simulated from their schematic, the rest of the detector with the extracted core).
