@@ -547,3 +547,10 @@ With 50 mV over vdsat on each and vdsat no lower than 0.143 V at 125 °C, each s
 At the other corners the stacks would need their sinks and sources in deep weak inversion, while the diodes that set those gates must stay at gm/id 11 to keep their own margin at fast_hot (the section "Weak-inversion diodes under vdsat when hot"); at typical the low output's stack then needs about 0.42 V against the 0.39 V that it has.
 The margin at +5 dBm therefore reads 16.1, 31.4, −29.4 and −108.7 mV at typical, slow_cold, fast_hot and slow_hot (the run of ebafb0a), always in the output stack, and the saturation_margin row stays open in signoff/pending.
 Within the blocks as named, the margin at +5 dBm needs a smaller output swing at the top of the range, which is the gain stage's resistors, or a folded cascode whose sink gates are not set by a diode of the same density.
+
+Metal4 drops closer than the wide-line space
+--------------------------------------------
+
+Two of the amplifier's Metal4 drops to the channel stood 0.21 µm apart over a 3.8 µm run, at (337.2, −1.15) µm in the drawn core, where M4.e asks 0.24 µm beside a line wider than 0.39 µm over a run of more than 1 µm.
+The lane search of layout/core.py kept only the 0.21 µm of M4.b from other Metal4, though every drop is 0.5 µm wide.
+It now keeps 0.24 µm; a KLayout projection space check of 0.24 µm over runs of more than 1 µm beside Metal1 to Metal5 wider than 0.39 µm finds no pair in the core that `make layout` draws, and `signoff run signoff/sigil_core.toml` still ends SIGNOFF PASS.

@@ -963,7 +963,8 @@ TRACKS = ["vdd", "b2", "e1", "e2", "nsink", "x1", "x2", "amp_p", "amp_n", "outp"
 TRACK_WIDTH_UM = 0.8
 TRACK_PITCH_UM = 1.6
 DROP_WIDTH_UM = 0.5
-SPACE_UM = 0.21
+# a drop is wider than 0.39 um and runs further than 1 um, so its metal4 space is 0.24 um (M4.e), not 0.21 (M4.b)
+SPACE_UM = 0.24
 EDGE_UM = 2.0
 # width of the q1 loop's rf port
 PORT_UM = 8.0
