@@ -27,7 +27,7 @@ doc/layout.rst describes the floorplan, the matching and the Q1 loop.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of 14070bf (39 min, 2361 s), whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core); they are the same as in that of 54a3e72, whose design and benches it runs unchanged.
+The figures below come from `.ci/run` on a clean clone of c4d0797 (71 min, 4236 s), whose sign-off is `signoff run signoff/sigil_core.toml` (the drawn core alone) and `signoff run signoff/sigil_watch.toml` (the whole detector on the extracted core).
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss MOS, hbt and cap wcs, res bcs, 1.08 V, −40 °C), fast_hot (ff MOS, hbt and cap bcs, res wcs, 1.32 V, 125 °C) and slow_hot (ss MOS, hbt and cap wcs, res bcs, 1.08 V, 125 °C).
 slow_cold and fast_hot pair the resistor skew against the temperature, so rsil reaches about 34 Ω at slow_cold and 74.5 Ω at fast_hot; slow_hot pairs the heat with the low sheet, so nothing there makes up for the square law's 1/VT.
 Every figure is the extracted core's, except those of the model and model_lag rows, which come from the Verilog-A model and its command bench (the rectifier and its bias simulated from their schematic, the rest of the detector with the extracted core).
@@ -52,14 +52,14 @@ Its comparison with the 48-point reference runs is that of the design of ab75d55
 | power at 1.2 V | ≤ 240 µW | 185.9 |  |  |  | met |
 | startup, from vdd reaching 90% of a 1 µs ramp from 0, with the 10 µA reference current drawn from the start, to outp − outn within 1 mV and the output common mode within 10 mV of their final values, zero RF | ≤ 20 µs | 1.26 | 1.26 | 1.13 | 0.91 | met |
 | model, Verilog-A against the transistors at −10 dBm | ≤ 1 dB | 0.049 | 0.196 | 0.010 | 0.165 | met (model) |
-| model_lag, fitted envelope lag | ≤ 50 ns | 23.9 | 21.5 | 27.9 | 31.4 | met (model) |
+| model_lag, fitted envelope lag | ≤ 50 ns | 23.9 | 21.5 | 27.9 | 31.3 | met (model) |
 | iref_headroom, vdd − V(iref) | ≥ 0.3 V | 0.857 | 0.692 | 1.031 | 0.729 | met |
 | pad_loss, pad to Q1's junction at 77 GHz | ≤ 2 dB | 0.746 | 1.911 | 0.055 | 1.653 | met |
 | pad_loss_loop_spread, loop inductance × 0.7 | ≤ 2 dB | 1.036 | 1.992 | 0.556 | 1.700 | met |
 | pad_loss_loop_spread, loop inductance × 1.3 | ≤ 2 dB | 0.614 | 1.991 | −0.333 | 1.757 | met |
 | offset_nominal, without mismatch | ±1 mV | 0.0003 | 0.0008 | −0.0006 | 0.0005 | met |
 | offset_100, 3σ of 100 samples at the emitters | ±4 mV | 3.09 |  |  |  | met |
-| supply_rejection, move of a −20 dBm reading | ≤ 0.5 dB | 0.260 | 0.304 | 0.227 | 0.256 | met |
+| supply_rejection, move of a −20 dBm reading | ≤ 0.5 dB | 0.260 | 0.303 | 0.227 | 0.256 | met |
 | saturation_margin, least vds − vdsat of the core's MOS | ≥ 50 mV | **16.1** | **31.4** | **−29.4** | **−108.7** | missed, open |
 | sink_current, departure from 0.625 µA | ≤ 20% | 8.2 | 13.4 | 18.2 | 6.9 | met |
 | pm_dm, core alone (sigil_core) | ≥ 50° | 86.7 | 86.6 | 86.8 | 87.8 | met |
@@ -71,12 +71,12 @@ At slow_hot detect reads −2.624 dB at −20 dBm and −1.555 dB at +5 dBm agai
 The RF rows' margins against their limits: S11 50% (−12.03 dB at fast_hot) and 36% with the loop spread (−10.89 dB at fast_hot, 0.7 times), flatness 60% (0.988 dB at fast_hot), pad_loss 4.5% (1.911 dB at slow_cold) and 0.4% with the loop spread (1.992 dB at slow_cold, 0.7 times).
 pad_loss misses the aim of 20% margin at slow_cold and slow_hot: on the computed loop the network gives no more, and signoff/pending lists the aim with its three attempts ("Design failures", section "Pad loss over its aim at the slow corners").
 Of the other binding rows, power has 23%, offset 16% and the project's own offset_100 23%, sink_current 9% (18.2% at fast_hot) and saturation_margin at zero RF 3.6% (51.8 mV in the bias's NMOS reference at fast_hot); the rest have more than 20%.
-The law is that of ab75d55 (`make law`, typical, worst fit error 0.050 dB); the level bench reads the design of this run +0.026, +0.041 and +0.098 dB from it at −20, −10 and +5 dBm at typical and 27 °C (`make temperature`), so it was not fitted again.
+The law is that of ab75d55 (`make law`, typical, worst fit error 0.050 dB); the level bench reads the design of 93fd2c3, whose drawn core differs from this run's only in the place of one Metal4 drop, 0.1 µm further west, +0.026, +0.041 and +0.098 dB from it at −20, −10 and +5 dBm at typical and 27 °C (`make temperature`), so it was not fitted again.
 
 The offset is referred to the emitters through the gain measured in each sample, by a second operating point with 0.4 µA into e1.
 The planted faults tests/faults/balance_on_e1.patch, tests/faults/startup_dead_bias.patch, tests/faults/b1_landing_size.patch, tests/faults/return_plate_vias.patch and tests/faults/c1_decade_low.patch are caught by the offset_nominal, startup, pad_loss, pad_loss_loop_spread and model_lag rows in the same run.
 The first two are circuit slips carried into the layout script, and the third and fourth are layout slips.
-The fifth is a circuit slip in the sizing targets, C1 a decade low, which `make size layout` carries into the drawn core; it moves the envelope lag that the model bench fits from 21.5 to 31.4 ns to 278.7 to 294.1 ns over the four corners (the fault runs of the same sign-off).
+The fifth is a circuit slip in the sizing targets, C1 a decade low, which `make size layout` carries into the drawn core; it moves the envelope lag that the model bench fits from 21.5 to 31.3 ns to 278.7 to 294.1 ns over the four corners (the fault runs of the same sign-off).
 The oversized b1 landing fails pad_loss at every corner, 2.19 to 4.85 dB (slow_cold at worst); the empty via array under filter_1's plate takes the computed loop from 1.36 to 3.64 Ω and fails pad_loss_loop_spread at seven of its eight points, 4.01 dB at slow_cold at 1.3 times at worst.
 
 ### Supply rejection
@@ -89,10 +89,10 @@ In the run above (the amplitude, then the move):
 
 | ripple | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| 100 kHz | 8.90 µV, 0.006 dB | 6.02 µV, 0.004 dB | 13.12 µV, 0.009 dB | 7.83 µV, 0.005 dB |
-| 1 MHz | 194.9 µV, 0.135 dB | 193.0 µV, 0.133 dB | 203.2 µV, 0.140 dB | 204.6 µV, 0.141 dB |
-| 10 MHz | 373.5 µV, 0.260 dB | 433.7 µV, 0.304 dB | 327.2 µV, 0.227 dB | 369.8 µV, 0.256 dB |
-| AC peak, 10 kHz to 100 MHz | 496 µV at 5.0 MHz | 528 µV at 6.3 MHz | 496 µV at 5.0 MHz | 563 µV at 5.0 MHz |
+| 100 kHz | 8.90 µV, 0.006 dB | 6.02 µV, 0.004 dB | 13.12 µV, 0.009 dB | 7.82 µV, 0.005 dB |
+| 1 MHz | 194.9 µV, 0.135 dB | 193.0 µV, 0.133 dB | 203.2 µV, 0.140 dB | 204.7 µV, 0.141 dB |
+| 10 MHz | 373.2 µV, 0.260 dB | 433.5 µV, 0.303 dB | 327.0 µV, 0.227 dB | 369.5 µV, 0.256 dB |
+| AC peak, 10 kHz to 100 MHz | 496 µV at 5.0 MHz | 527 µV at 6.3 MHz | 496 µV at 5.0 MHz | 562 µV at 5.0 MHz |
 
 The AC peak between the stated frequencies moves the reading by up to 0.40 dB (slow_hot, through the law as the row reads it).
 Once at typical, outside CI (`make supply_carrier`, on the design of ab75d55), a transient with −20 dBm at 77 GHz and the 10 MHz ripple read 408.0 µV and 0.286 dB at a reading of −19.99 dBm, against 404.5 µV and 0.283 dB at zero RF, so the zero-RF figure comes within 1% of the ripple and 0.003 dB of the move at the bottom of the range; that transient took 691 s (doc/supply_carrier.txt).
@@ -207,6 +207,7 @@ The model bench runs its whole-circuit transient beside its block runs, which ta
 .ci/run passed again on a clean clone of 4c6dbc0, which shares the temperature sweep's drift check with the reference's and changes nothing else, with every figure the same, in 28 min (1678 s).
 .ci/run passed again on a clean clone of d2c34b2, which moves one test fixture into tests/conftest.py, with the same figures, in 30 min (1829 s).
 The whole `.ci/run` of 54a3e72 took 31 min (1856 s) with the layout, both sign-offs and the tests, against 41 min (2438 s) for ab75d55, where the model bench ran its decks one after another and the C1 fault's run took 25 min.
+.ci/run on a clean clone of c4d0797 took 71 min (4236 s), with no other work on the machine: over the same timepoints as in the run of 54a3e72, detect took 1640 to 1896 s a corner, flat 609 to 680 s and the model bench's whole-circuit transient 716 to 765 s, about 2.3 times as long a timepoint, and the five fault runs took 1962 s, most of it the C1 fault's four whole-circuit transients of 410 to 535 s one after another; that is over the 45 minutes that CI is meant to keep under.
 The clean-clone run of bf9fa2c, the same design and benches with other simulations sharing the machine, took 13.1 to 15.1 min for detect and 7.3 to 8.0 min for flat, 11 to 20% and 47 to 68% longer than that of ca46479, so a timepoint's cost moves that much with the machine's load.
 Before KLU and the 8-point step, in the clean-clone run of adf65f9 at three corners, detect took 749 to 990 s over 462 041 timepoints at 1.6 to 2.1 ms, and flat 325 to 362 s over 196 820 timepoints at 1.65 to 1.84 ms.
 KLU was no slower at typical (a 20 ns level run took 45.2 s against 46.9) and makes slow_hot possible: with the default solver no level run there finished within signoff sim's 30 minutes, at 8.0 ms a timepoint, and KLU took a 20 ns level run at slow_hot from 80.6 to 42.2 s ("Design failures", section "Level runs at the slow hot corner past their time-out").
