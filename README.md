@@ -159,7 +159,7 @@ Two commands set up the work and run it:
     make sim          # one detector transient at typical: zero RF, then -10 dBm at 77 GHz
     make test         # the measurement package's tests
 
-On a fresh clone the first `make sim` or `make test` builds the venv, then draws the core, extracts it and joins its fingers (build/extracted/core_merged.spice), which takes under a minute, before it simulates; the level run then takes about 9 minutes (`make sim` took 8 min 8 s in all on a fresh clone of 92fe6bb with an empty HOME, with `.ci/run` sharing the machine for its last minutes, 456 s of it the transient at typical, and read −9.959 dBm for −10 dBm).
+On a fresh clone the first `make sim` or `make test` builds the venv, then draws the core, extracts it and joins its fingers (build/extracted/core_merged.spice), which takes under a minute, before it simulates; the level run then takes 8 to 18 minutes with the machine (`make sim` took 8 min 8 s in all on a fresh clone of 92fe6bb with an empty HOME, 456 s of it the transient at typical, and 19 min 8 s on a fresh clone of eca7335, 1081 s of it the transient, on the machine that took 71 min for the `.ci/run` of c4d0797; both read −9.959 dBm for −10 dBm).
 Every simulation target draws the core again when layout/core.py, the design or design/sizes.spice is newer than that netlist.
 `make sim CORNER=slow_cold TEMP=125 PIN=-20` picks another corner, temperature and level, and FREQ and VDD are set the same way.
 CORNER is one of the locked corners, typical, slow_cold, fast_hot or slow_hot (fast stands for fast_hot), and every target runs its benches through `signoff sim` at the locked corners.
